@@ -1,0 +1,42 @@
+* Suwara dc: the whole modulator for a DC input, 288 cycles
+.include ../circuits/modulator.inc
+
+.param dcin=0.25 fs=0.5 tclk=3.90625u cycles=288
+
+* supply, reference and common mode: 100 Ohm sources
+vsup vdd 0 {vdd}
+vrp vrefp_s 0 {vrefp}
+rrp vrefp_s vrefp 100
+vrn vrefn_s 0 {vrefn}
+rrn vrefn_s vrefn 100
+vcms vcm_s 0 {vcm}
+rcm vcm_s vcm 100
+
+* DC input and clock: 1 kOhm sources, 1 ns edges
+vip vinp_s 0 {vcm + dcin*fs/2}
+rip vinp_s vinp 1k
+vin vinn_s 0 {vcm - dcin*fs/2}
+rin vinn_s vinn 1k
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+rclk clk_s clk 1k
+
+* modulator and the decimator's input gate as its load
+xmod vinp vinn vrefp vrefn vcm clk dout vdd 0 modulator
+xload doutb dout vdd 0 sg13g2_inv_1
+
+.options method=gear reltol=1e-4
+.tran 2n {cycles*tclk} 0 40n
+.meas tran idd_avg avg i(vsup) from={32*tclk} to={cycles*tclk}
+.meas tran power_uw param='-idd_avg*vdd*1e6'
+
+.control
+save v(dout) v(xmod.p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xmod.x1p) v(xmod.x1n) i(vsup)
+run
+let vindiff = v(vinp) - v(vinn)
+let vrefdiff = v(vrefp) - v(vrefn)
+let x1 = v(xmod.x1p) - v(xmod.x1n)
+wrdata dc.txt v(dout) v(xmod.p2) vindiff vrefdiff
+wrdata x1.txt x1 v(xmod.p2)
+rusage totiter traniter tranpoints trancuriters time
+.endc
+.end

@@ -1,0 +1,141 @@
+* ota1: first OTA stability in both phase networks
+* mode 0 runs the clocks for the CMFB level, mode 1 holds p1 and mode 2 holds p2.
+.param mode=0 cmcshift=0
+.param on1={mode==2 ? 0 : vdd} off1={mode==1 ? vdd : 0}
+.param on2={mode==1 ? 0 : vdd} off2={mode==2 ? vdd : 0}
+.param hidn={mode==0 ? vdd : 0}
+.options method=gear reltol=1e-4
+
+* Supply, references and common mode
+vdd vdd 0 {vdd}
+vcms vcms 0 {vcm}
+rcm vcms vcm 100
+vrefps vrefps 0 {vrefp}
+rrefp vrefps vrefp 100
+vrefns vrefns 0 {vrefn}
+rrefn vrefns vrefn 100
+
+* Input held at vcm
+rinp vcms vinp 1k
+rinn vcms vinn 1k
+
+* Clocks, 256 kHz, 30 ns gaps, early phases 8 ns ahead
+vp1 p1s 0 pulse({on1} {off1} 1.923u 1n 1n 1.982u 3.906u)
+vp1b p1bs 0 pulse({vdd-on1} {vdd-off1} 1.923u 1n 1n 1.982u 3.906u)
+vp1e p1es 0 pulse({on1} {off1} 1.915u 1n 1n 1.990u 3.906u)
+vp1eb p1ebs 0 pulse({vdd-on1} {vdd-off1} 1.915u 1n 1n 1.990u 3.906u)
+vp2 p2s 0 pulse({off2} {on2} 1.953u 1n 1n 1.922u 3.906u)
+vp2b p2bs 0 pulse({vdd-off2} {vdd-on2} 1.953u 1n 1n 1.922u 3.906u)
+vp2e p2es 0 pulse({off2} {on2} 1.953u 1n 1n 1.914u 3.906u)
+vp2eb p2ebs 0 pulse({vdd-off2} {vdd-on2} 1.953u 1n 1n 1.914u 3.906u)
+rp1 p1s p1 1k
+rp1b p1bs p1b 1k
+rp1e p1es p1e 1k
+rp1eb p1ebs p1eb 1k
+rp2 p2s p2 1k
+rp2b p2bs p2b 1k
+rp2e p2es p2e 1k
+rp2eb p2ebs p2eb 1k
+
+* Feedback alternates, so x1 stays bounded with the input at vcm
+vdp dps 0 pulse({off2} {on2} 1.953u 1n 1n 1.922u 7.812u)
+vdn dns 0 pulse(0 {hidn} 5.859u 1n 1n 1.922u 7.812u)
+rdp dps dp 1k
+rdn dns dn 1k
+
+* Bias; the diode on ib2 stands in for the second OTA's reference
+xbias ib1 ib2 vbcm vcmi vdd 0 bias
+xmib2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ng=1
+
+* First integrator, opened at the OTA outputs and at cmc
+xnet vinp vinn vrefp vrefn vcm vcmi dp dn np nn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 int1_net
+xota nn np outpo outno cmco ib1 vdd 0 ota
+xcmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
+
+* Loop breaks for Tian's method
+vinjp outp outpo dc 0 ac 0
+vinjn outn outno dc 0 ac 0
+iinjp 0 outpo dc 0 ac 0
+iinjn 0 outno dc 0 ac 0
+vinjc cmco cmc dc 0 ac 0
+iinjc 0 cmc dc 0 ac 0
+
+* Ties for nodes without a DC path
+* Inductors hold the levels exactly at DC and open above a few hertz. A 1 TOhm resistor
+* would move these nodes by 0.1 to 0.2 V through the kit's gate tunnelling current.
+ltienp np vcmi 1T
+ltienn nn vcmi 1T
+vcmct cmctie vbcm {cmcshift}
+ltiecmc cmc cmctie 1T
+
+* Next stage: second integrator's sampling network with an ideal virtual ground
+xnext outp outn vcm vcmi vcmi vcmi vcm vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 int2_net
+
+* Adder share of x1 (8 of 13 of 0.3 pF), sampled in p1
+xaddp addp p1 outp 0 sg13_lv_nmos w=0.5u l=0.5u
+xaddpp addp p1b outp vdd sg13_lv_pmos w=0.5u l=0.5u
+xaddn addn p1 outn 0 sg13_lv_nmos w=0.5u l=0.5u
+xaddnp addn p1b outn vdd sg13_lv_pmos w=0.5u l=0.5u
+xcaddp addp vcm cap_cmim w=11u l=11u
+xcaddn addn vcm cap_cmim w=11u l=11u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(cmc) v(outp) v(outn)
+
+* Settle the CMFB with running clocks
+tran 10n 39.06u 0 20n
+meas tran cmcp1 find v(cmc) at=38.95u
+meas tran cmcp2 find v(cmc) at=37.00u
+meas tran cmtran find v(outp) at=38.95u
+meas tran vbcmdc find v(cmc) at=0
+let shift1 = cmcp1 - vbcmdc
+let shift2 = cmcp2 - vbcmdc
+set shift1 = $&shift1
+set shift2 = $&shift2
+echo cmc level p1 $&cmcp1 p2 $&cmcp2
+destroy all
+
+* Each held phase: OTA gain, then Tian's runs at the outputs and at cmc
+foreach net 1 2
+  if $net = 1
+    alterparam mode=1
+    alterparam cmcshift=$shift1
+  else
+    alterparam mode=2
+    alterparam cmcshift=$shift2
+  end
+  reset
+  save v(outpo) v(outno) i(vinjp) i(vinjn) v(np) v(nn) v(cmc) i(vinjc) v(xnet.sump)
+  op
+  print v(outpo) v(outno) v(cmc) v(np) v(xnet.sump)
+  foreach run 1 2 3 4
+    alter vinjp acmag=0
+    alter vinjn acmag=0
+    alter iinjp acmag=0
+    alter iinjn acmag=0
+    alter vinjc acmag=0
+    alter iinjc acmag=0
+    if $run = 1
+      alter vinjp acmag=1
+      alter vinjn acmag=-1
+    end
+    if $run = 2
+      alter iinjp acmag=1
+      alter iinjn acmag=-1
+    end
+    if $run = 3
+      alter vinjc acmag=1
+    end
+    if $run = 4
+      alter iinjc acmag=1
+    end
+    ac dec 40 10 1g
+    wrdata stability_p{$net}_{$run}.txt v(outpo) v(outno) i(vinjp) i(vinjn) v(nn) v(np) v(cmc) i(vinjc)
+    destroy all
+  end
+end
+.endc
+.end

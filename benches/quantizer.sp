@@ -1,0 +1,149 @@
+* Quantizer testbench
+
+* supplies, clock and common mode
+Vddc vddc 0 {vdd}
+Vddq vddq 0 {vdd}
+Vclk clks 0 pulse(0 {vdd} 1u 1n 1n 1.95213u 3.90625u)
+Rclk clks clk 1k
+Vcm vcms 0 {vcm}
+Rcm vcms vcm 100
+
+* adder inputs, stepped in the middle of each p2
+* Each cycle applies one case of the sign and weight checks below, in mV of differential input.
+Vvinp vinps 0 pwl(0 0.590000 3.92969u 0.590000 3.93069u 0.600500 7.83594u 0.600500 7.83694u 0.599500 11.74219u 0.599500 11.74319u 0.600000 15.64844u 0.600000 15.64944u 0.600000 19.55469u 0.600000 19.55569u 0.600000 23.46094u 0.600000 23.46194u 0.600000 27.36719u 0.600000 27.36819u 0.597000 31.27344u 0.597000 31.27444u 0.595000 35.17969u 0.595000 35.18069u 0.598500 39.08594u 0.598500 39.08694u 0.597500 42.99219u 0.597500 42.99319u 0.600000 46.89844u 0.600000 46.89944u 0.600000 50.80469u 0.600000 50.80569u 0.606500 54.71094u 0.606500 54.71194u 0.593500)
+Rvinp vinps vinp 1k
+Vvinn vinns 0 pwl(0 0.610000 3.92969u 0.610000 3.93069u 0.599500 7.83594u 0.599500 7.83694u 0.600500 11.74219u 0.600500 11.74319u 0.600000 15.64844u 0.600000 15.64944u 0.600000 19.55469u 0.600000 19.55569u 0.600000 23.46094u 0.600000 23.46194u 0.600000 27.36719u 0.600000 27.36819u 0.603000 31.27344u 0.603000 31.27444u 0.605000 35.17969u 0.605000 35.18069u 0.601500 39.08594u 0.601500 39.08694u 0.602500 42.99219u 0.602500 42.99319u 0.600000 46.89844u 0.600000 46.89944u 0.600000 50.80469u 0.600000 50.80569u 0.593500 54.71094u 0.593500 54.71194u 0.606500)
+Rvinn vinns vinn 1k
+Vx1p x1ps 0 pwl(0 0.600000 3.92969u 0.600000 3.93069u 0.600000 7.83594u 0.600000 7.83694u 0.600000 11.74219u 0.600000 11.74319u 0.600500 15.64844u 0.600500 15.64944u 0.599500 19.55469u 0.599500 19.55569u 0.600000 23.46094u 0.600000 23.46194u 0.600000 27.36719u 0.600000 27.36819u 0.600500 31.27344u 0.600500 31.27444u 0.600500 35.17969u 0.600500 35.18069u 0.600000 39.08594u 0.600000 39.08694u 0.600000 42.99219u 0.600000 42.99319u 0.600500 46.89844u 0.600500 46.89944u 0.600500 50.80469u 0.600500 50.80569u 0.600000 54.71094u 0.600000 54.71194u 0.600000)
+Rx1p x1ps x1p 1k
+Vx1n x1ns 0 pwl(0 0.600000 3.92969u 0.600000 3.93069u 0.600000 7.83594u 0.600000 7.83694u 0.600000 11.74219u 0.600000 11.74319u 0.599500 15.64844u 0.599500 15.64944u 0.600500 19.55469u 0.600500 19.55569u 0.600000 23.46094u 0.600000 23.46194u 0.600000 27.36719u 0.600000 27.36819u 0.599500 31.27344u 0.599500 31.27444u 0.599500 35.17969u 0.599500 35.18069u 0.600000 39.08594u 0.600000 39.08694u 0.600000 42.99219u 0.600000 42.99319u 0.599500 46.89844u 0.599500 46.89944u 0.599500 50.80469u 0.599500 50.80569u 0.600000 54.71094u 0.600000 54.71194u 0.600000)
+Rx1n x1ns x1n 1k
+Vx2p x2ps 0 pwl(0 0.600000 3.92969u 0.600000 3.93069u 0.600000 7.83594u 0.600000 7.83694u 0.600000 11.74219u 0.600000 11.74319u 0.600000 15.64844u 0.600000 15.64944u 0.600000 19.55469u 0.600000 19.55569u 0.600500 23.46094u 0.600500 23.46194u 0.599500 27.36719u 0.599500 27.36819u 0.600000 31.27344u 0.600000 31.27444u 0.600000 35.17969u 0.600000 35.18069u 0.600500 39.08594u 0.600500 39.08694u 0.600500 42.99219u 0.600500 42.99319u 0.599100 46.89844u 0.599100 46.89944u 0.598900 50.80469u 0.598900 50.80569u 0.600000 54.71094u 0.600000 54.71194u 0.600000)
+Rx2p x2ps x2p 1k
+Vx2n x2ns 0 pwl(0 0.600000 3.92969u 0.600000 3.93069u 0.600000 7.83594u 0.600000 7.83694u 0.600000 11.74219u 0.600000 11.74319u 0.600000 15.64844u 0.600000 15.64944u 0.600000 19.55469u 0.600000 19.55569u 0.599500 23.46094u 0.599500 23.46194u 0.600500 27.36719u 0.600500 27.36819u 0.600000 31.27344u 0.600000 31.27444u 0.600000 35.17969u 0.600000 35.18069u 0.599500 39.08594u 0.599500 39.08694u 0.599500 42.99219u 0.599500 42.99319u 0.600900 46.89844u 0.600900 46.89944u 0.601100 50.80469u 0.601100 50.80569u 0.600000 54.71094u 0.600000 54.71194u 0.600000)
+Rx2n x2ns x2n 1k
+
+Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb pc vddc 0 clockgen
+Xdut vinp vinn x1p x1n x2p x2n vcm pc p1 p1b p2 dout dp dn vddq 0 quantizer
+
+* other gate loads on the phases
+Cp1 p1 0 0.25p
+Cp1b p1b 0 0.25p
+Cp2 p2 0 0.3p
+Cp2b p2b 0 0.3p
+Cp1e p1e 0 0.1p
+Cp1eb p1eb 0 0.1p
+Cp2e p2e 0 0.1p
+Cp2eb p2eb 0 0.1p
+Cpc pc 0 5f
+
+* reference switch gates of int1_net and the decimator input
+Cdp dp 0 50f
+Cdn dn 0 50f
+Cdout dout 0 10f
+
+.options method=gear reltol=1e-4
+.save v(vddq) v(p1) v(p2) v(dout) i(vddq)
+
+.control
+set num_threads=1
+tran 0.1n 59.59375u 0 5n
+let half = 0.5 * v(vddq)[0]
+
+* read v in the middle of each p2
+meas tran v1 find v(dout) at=7.83594u
+meas tran v2 find v(dout) at=11.74219u
+meas tran v3 find v(dout) at=15.64844u
+meas tran v4 find v(dout) at=19.55469u
+meas tran v5 find v(dout) at=23.46094u
+meas tran v6 find v(dout) at=27.36719u
+meas tran v7 find v(dout) at=31.27344u
+meas tran v8 find v(dout) at=35.17969u
+meas tran v9 find v(dout) at=39.08594u
+meas tran v10 find v(dout) at=42.99219u
+meas tran v11 find v(dout) at=46.89844u
+meas tran v12 find v(dout) at=50.80469u
+meas tran v13 find v(dout) at=54.71094u
+meas tran v14 find v(dout) at=58.61719u
+
+* time p1 falling to dout and dout to p2 rising in each cycle
+meas tran dec1 trig v(p1) val=$&half fall=1 td=6.75938u targ v(dout) val=$&half cross=1 td=6.75938u
+meas tran slack1 trig v(dout) val=$&half cross=1 td=6.75938u targ v(p2) val=$&half rise=1 td=6.75938u
+meas tran dec2 trig v(p1) val=$&half fall=1 td=10.66563u targ v(dout) val=$&half cross=1 td=10.66563u
+meas tran slack2 trig v(dout) val=$&half cross=1 td=10.66563u targ v(p2) val=$&half rise=1 td=10.66563u
+meas tran dec3 trig v(p1) val=$&half fall=1 td=14.57188u targ v(dout) val=$&half cross=1 td=14.57188u
+meas tran slack3 trig v(dout) val=$&half cross=1 td=14.57188u targ v(p2) val=$&half rise=1 td=14.57188u
+meas tran dec4 trig v(p1) val=$&half fall=1 td=18.47812u targ v(dout) val=$&half cross=1 td=18.47812u
+meas tran slack4 trig v(dout) val=$&half cross=1 td=18.47812u targ v(p2) val=$&half rise=1 td=18.47812u
+meas tran dec5 trig v(p1) val=$&half fall=1 td=22.38438u targ v(dout) val=$&half cross=1 td=22.38438u
+meas tran slack5 trig v(dout) val=$&half cross=1 td=22.38438u targ v(p2) val=$&half rise=1 td=22.38438u
+meas tran dec6 trig v(p1) val=$&half fall=1 td=26.29063u targ v(dout) val=$&half cross=1 td=26.29063u
+meas tran slack6 trig v(dout) val=$&half cross=1 td=26.29063u targ v(p2) val=$&half rise=1 td=26.29063u
+meas tran dec7 trig v(p1) val=$&half fall=1 td=30.19688u targ v(dout) val=$&half cross=1 td=30.19688u
+meas tran slack7 trig v(dout) val=$&half cross=1 td=30.19688u targ v(p2) val=$&half rise=1 td=30.19688u
+meas tran dec8 trig v(p1) val=$&half fall=1 td=34.10312u targ v(dout) val=$&half cross=1 td=34.10312u
+meas tran slack8 trig v(dout) val=$&half cross=1 td=34.10312u targ v(p2) val=$&half rise=1 td=34.10312u
+meas tran dec9 trig v(p1) val=$&half fall=1 td=38.00937u targ v(dout) val=$&half cross=1 td=38.00937u
+meas tran slack9 trig v(dout) val=$&half cross=1 td=38.00937u targ v(p2) val=$&half rise=1 td=38.00937u
+meas tran dec10 trig v(p1) val=$&half fall=1 td=41.91562u targ v(dout) val=$&half cross=1 td=41.91562u
+meas tran slack10 trig v(dout) val=$&half cross=1 td=41.91562u targ v(p2) val=$&half rise=1 td=41.91562u
+meas tran dec11 trig v(p1) val=$&half fall=1 td=45.82187u targ v(dout) val=$&half cross=1 td=45.82187u
+meas tran slack11 trig v(dout) val=$&half cross=1 td=45.82187u targ v(p2) val=$&half rise=1 td=45.82187u
+meas tran dec12 trig v(p1) val=$&half fall=1 td=49.72812u targ v(dout) val=$&half cross=1 td=49.72812u
+meas tran slack12 trig v(dout) val=$&half cross=1 td=49.72812u targ v(p2) val=$&half rise=1 td=49.72812u
+meas tran dec13 trig v(p1) val=$&half fall=1 td=53.63437u targ v(dout) val=$&half cross=1 td=53.63437u
+meas tran slack13 trig v(dout) val=$&half cross=1 td=53.63437u targ v(p2) val=$&half rise=1 td=53.63437u
+meas tran dec14 trig v(p1) val=$&half fall=1 td=57.54062u targ v(dout) val=$&half cross=1 td=57.54062u
+meas tran slack14 trig v(dout) val=$&half cross=1 td=57.54062u targ v(p2) val=$&half rise=1 td=57.54062u
+meas tran iavg avg i(vddq) from=4.90625u to=59.59375u
+
+* report
+let sign_u_pos = v1 > half
+let sign_u_neg = v2 > half
+let sign_x1_pos = v3 > half
+let sign_x1_neg = v4 > half
+let sign_x2_pos = v5 > half
+let sign_x2_neg = v6 > half
+let weight_x1_over_u6 = v7 > half
+let weight_u10_over_x1 = v8 < half
+let weight_x2_over_u3 = v9 > half
+let weight_u5_over_x2 = v10 < half
+let weight_x1_over_x2_1p8 = v11 > half
+let weight_x2_2p2_over_x1 = v12 < half
+let decision_1mv_ns = 1e9 * max(dec13, dec14)
+let decision_ns = dec1
+let decision_ns = max(decision_ns, dec2)
+let decision_ns = max(decision_ns, dec3)
+let decision_ns = max(decision_ns, dec4)
+let decision_ns = max(decision_ns, dec5)
+let decision_ns = max(decision_ns, dec6)
+let decision_ns = max(decision_ns, dec7)
+let decision_ns = max(decision_ns, dec8)
+let decision_ns = max(decision_ns, dec9)
+let decision_ns = max(decision_ns, dec10)
+let decision_ns = max(decision_ns, dec11)
+let decision_ns = max(decision_ns, dec12)
+let decision_ns = max(decision_ns, dec13)
+let decision_ns = max(decision_ns, dec14)
+let decision_ns = 1e9 * decision_ns
+let valid_before_p2_ns = slack1
+let valid_before_p2_ns = min(valid_before_p2_ns, slack2)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack3)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack4)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack5)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack6)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack7)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack8)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack9)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack10)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack11)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack12)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack13)
+let valid_before_p2_ns = min(valid_before_p2_ns, slack14)
+let valid_before_p2_ns = 1e9 * valid_before_p2_ns
+let idd_ua = -iavg * 1e6
+print sign_u_pos sign_u_neg sign_x1_pos sign_x1_neg sign_x2_pos sign_x2_neg
+print weight_x1_over_u6 weight_u10_over_x1 weight_x2_over_u3 weight_u5_over_x2 weight_x1_over_x2_1p8 weight_x2_2p2_over_x1
+print decision_ns decision_1mv_ns valid_before_p2_ns idd_ua
+.endc
+.end

@@ -1,0 +1,93 @@
+* Two-phase clock generator
+
+.subckt clockgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss
+
+* clock input buffer
+Xclkb clkb clk vdd vss sg13g2_inv_1
+Xclki clki clkb vdd vss sg13g2_inv_1
+
+* cross-coupled phase gates
+* Each phase starts only after the late copy of the other phase has fallen and passed the gap delay.
+Xa1 a1 clkb g2 vdd vss sg13g2_nor2_1
+Xa2 a2 clki g1 vdd vss sg13g2_nor2_1
+
+* late phases
+* The late phase rises with the early one and falls one early delay after it.
+Xe1 e1 a1 vdd vss early_delay
+Xe2 e2 a2 vdd vss early_delay
+Xo1 q1 a1 e1 vdd vss sg13g2_or2_1
+Xo2 q2 a2 e2 vdd vss sg13g2_or2_1
+
+* non-overlap delays
+Xg1 g1 q1 vdd vss gap_delay
+Xg2 g2 q2 vdd vss gap_delay
+
+* early phase drivers, about 0.1 pF each
+Xa1b a1b a1 vdd vss sg13g2_inv_1
+Xa2b a2b a2 vdd vss sg13g2_inv_1
+Xp1e p1e a1b vdd vss sg13g2_inv_2
+Xp2e p2e a2b vdd vss sg13g2_inv_2
+Xp1eb p1eb a1 vdd vss sg13g2_inv_2
+Xp2eb p2eb a2 vdd vss sg13g2_inv_2
+
+* phase drivers, about 0.3 pF each
+Xq1b q1b q1 vdd vss sg13g2_inv_1
+Xq2b q2b q2 vdd vss sg13g2_inv_1
+Xp1 p1 q1b vdd vss sg13g2_inv_4
+Xp2 p2 q2b vdd vss sg13g2_inv_4
+Xp1b p1b q1 vdd vss sg13g2_inv_4
+Xp2b p2b q2 vdd vss sg13g2_inv_4
+
+* comparator clock
+* pc rises about 3 ns after p1 has fallen at the load, so the adder switches are fully off when the latch
+* kicks back into the adder. It falls once p2 has fallen with clk high.
+Xpcd p1late p1 vdd vss pc_delay
+Xp2end p2end clkb p2 vdd vss sg13g2_nor2_1
+Xpcn pcn p1late p2end vdd vss sg13g2_or2_1
+Xpc pc pcn vdd vss sg13g2_inv_2
+
+* estimated wire loads
+Cw1 a1 vss 2f
+Cw2 a2 vss 2f
+Cw3 q1 vss 2f
+Cw4 q2 vss 2f
+Cw5 g1 vss 2f
+Cw6 g2 vss 2f
+Cw7 p1 vss 10f
+Cw8 p1b vss 10f
+Cw9 p2 vss 10f
+Cw10 p2b vss 10f
+Cw11 p1e vss 5f
+Cw12 p1eb vss 5f
+Cw13 p2e vss 5f
+Cw14 p2eb vss 5f
+Cw15 pc vss 5f
+Cw16 clk vss 2f
+Cw17 p1late vss 2f
+.ends clockgen
+
+* RC delay of the falling edge
+* The delay rests on rppd and cap_cmim, whose spread over corners is far below that of gate delays.
+.subckt rc_delay out in vdd vss params: rl=100u cw=6u
+Xdrv drv in vdd vss sg13g2_inv_1
+Xr drv rc vss rppd w=0.5u l={rl} b=0
+Xc rc vss cap_cmim w={cw} l={cw}
+* slow-edge receiver
+* Long channels keep the crowbar current low while the RC node crosses mid-rail.
+XMn rcb rc vss vss sg13_lv_nmos w=0.3u l=2u ng=1
+XMp rcb rc vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+Xout out rcb vdd vss sg13g2_buf_1
+Cw1 rcb vss 1f
+.ends rc_delay
+
+.subckt early_delay out in vdd vss
+Xd out in vdd vss rc_delay rl=196u cw=5.2u
+.ends early_delay
+
+.subckt pc_delay out in vdd vss
+Xd out in vdd vss rc_delay rl=120u cw=4u
+.ends pc_delay
+
+.subckt gap_delay out in vdd vss
+Xd out in vdd vss rc_delay rl=559u cw=8.23u
+.ends gap_delay

@@ -1,0 +1,118 @@
+* Passive adder and comparator
+
+.subckt quantizer vinp vinn x1p x1n x2p x2n vcm pc p1 p1b p2 dout dp dn vdd vss
+
+* reset phase complement
+Xp2b p2b p2 vdd vss sg13g2_inv_1
+
+* adder units, 19.4 fF each, weights u : x1 : x2 = 1 : 8 : 4, 252 fF a side
+* Top plates face the floating sums, so the bottom-plate parasitics load the driven side.
+Xcpu1 sump bup cap_cmim w=3.6u l=3.6u
+Xcpx11 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx12 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx13 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx14 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx15 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx16 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx17 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx18 sump bx1p cap_cmim w=3.6u l=3.6u
+Xcpx21 sump bx2p cap_cmim w=3.6u l=3.6u
+Xcpx22 sump bx2p cap_cmim w=3.6u l=3.6u
+Xcpx23 sump bx2p cap_cmim w=3.6u l=3.6u
+Xcpx24 sump bx2p cap_cmim w=3.6u l=3.6u
+Xcnu1 sumn bun cap_cmim w=3.6u l=3.6u
+Xcnx11 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx12 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx13 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx14 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx15 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx16 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx17 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx18 sumn bx1n cap_cmim w=3.6u l=3.6u
+Xcnx21 sumn bx2n cap_cmim w=3.6u l=3.6u
+Xcnx22 sumn bx2n cap_cmim w=3.6u l=3.6u
+Xcnx23 sumn bx2n cap_cmim w=3.6u l=3.6u
+Xcnx24 sumn bx2n cap_cmim w=3.6u l=3.6u
+
+* input switches, closed in p1
+* Switch width follows the capacitor of each input (0.15 um a unit), so every input sees the same time
+* constant and the same share of turn-off charge, and the 1 : 8 : 4 weights hold through isolation.
+* L = 1 um lowers VT to about 0.4 V at slow_cold, so the gate conducts over 0.35 to 0.85 V at 1.08 V.
+* NMOS and PMOS are equal so that their clock feedthrough cancels.
+XMsupn vinp p1 bup vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMsupp vinp p1b bup vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMsunn vinn p1 bun vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMsunp vinn p1b bun vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMsx1pn x1p p1 bx1p vss sg13_lv_nmos w=1.2u l=1u ng=1
+XMsx1pp x1p p1b bx1p vdd sg13_lv_pmos w=1.2u l=1u ng=1
+XMsx1nn x1n p1 bx1n vss sg13_lv_nmos w=1.2u l=1u ng=1
+XMsx1np x1n p1b bx1n vdd sg13_lv_pmos w=1.2u l=1u ng=1
+XMsx2pn x2p p1 bx2p vss sg13_lv_nmos w=0.6u l=1u ng=1
+XMsx2pp x2p p1b bx2p vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMsx2nn x2n p1 bx2n vss sg13_lv_nmos w=0.6u l=1u ng=1
+XMsx2np x2n p1b bx2n vdd sg13_lv_pmos w=0.6u l=1u ng=1
+
+* reset switches to vcm, closed in p2
+XMrupn vcm p2 bup vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMrupp vcm p2b bup vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMrx1pn vcm p2 bx1p vss sg13_lv_nmos w=1.2u l=1u ng=1
+XMrx1pp vcm p2b bx1p vdd sg13_lv_pmos w=1.2u l=1u ng=1
+XMrx2pn vcm p2 bx2p vss sg13_lv_nmos w=0.6u l=1u ng=1
+XMrx2pp vcm p2b bx2p vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMrpn vcm p2 sump vss sg13_lv_nmos w=0.5u l=1u ng=1
+XMrpp vcm p2b sump vdd sg13_lv_pmos w=0.5u l=1u ng=1
+XMrunn vcm p2 bun vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMrunp vcm p2b bun vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMrx1nn vcm p2 bx1n vss sg13_lv_nmos w=1.2u l=1u ng=1
+XMrx1np vcm p2b bx1n vdd sg13_lv_pmos w=1.2u l=1u ng=1
+XMrx2nn vcm p2 bx2n vss sg13_lv_nmos w=0.6u l=1u ng=1
+XMrx2np vcm p2b bx2n vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMrnn vcm p2 sumn vss sg13_lv_nmos w=0.5u l=1u ng=1
+XMrnp vcm p2b sumn vdd sg13_lv_pmos w=0.5u l=1u ng=1
+
+* StrongARM latch, reset while pc is low
+* L = 0.5 um on the input pair puts it in moderate inversion at 0.6 V and slow_cold (gm/ID about 8).
+XMtail tail pc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMinp xp sump tail vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMinn xn sumn tail vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMnp outp outn xp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMnn outn outp xn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpp outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMpn outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMrop outp pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMron outn pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrxp xp pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrxn xn pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* latch output buffers
+* The buffers give both latch outputs the same load in either state of v. Loaded straight by the NAND
+* gates, whose input capacitance follows the stored v, the latch favoured one decision by several mV.
+Xbp setb outp vdd vss sg13g2_buf_1
+Xbn resetb outn vdd vss sg13g2_buf_1
+
+* decision store
+* outp falls when sump is above sumn, which sets v.
+Xsrp v setb vb vdd vss sg13g2_nand2_1
+Xsrn vb resetb v vdd vss sg13g2_nand2_1
+Xdout dout v vdd vss sg13g2_buf_1
+
+* reference selects, low outside p2
+Xdp dp p2 v vdd vss sg13g2_and2_1
+Xdn dn p2 vb vdd vss sg13g2_and2_1
+
+* estimated wire loads
+Cw1 sump vss 5f
+Cw2 sumn vss 5f
+Cw3 outp vss 1f
+Cw4 outn vss 1f
+Cw5 xp vss 1f
+Cw6 xn vss 1f
+Cw7 v vss 1f
+Cw8 vb vss 1f
+Cw9 p2b vss 5f
+Cw10 dout vss 5f
+Cw11 dp vss 5f
+Cw12 dn vss 5f
+Cw13 setb vss 1f
+Cw14 resetb vss 1f
+.ends quantizer

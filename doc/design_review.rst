@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete failing case and
+the plan was changed where the table says so. The last column names the run that covers the finding. A run that is
+not built yet is listed in ``signoff/pending`` and stays open there.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Ch across the OTA in p2 and no DC path to the OTA input N: the held output is the same for x1 = +0.1 V and
+       -0.1 V, x2 ramps until the second OTA clips, and the dc error exceeds 0.75 FS.
+     - serious
+     - Ccds stays between X and N. Ch goes from the output to N in p1 and to vcmi in p2, X is tied to vcmi in p1,
+       and Cf1 is isolated in p1. Ch and X leave their levels on p1e together, so X and N both float before the
+       input gates open.
+     - settle bench: ``hold_slope_error_pct`` (held p1 output against the p2 output, at most 1%) and
+       ``cds_residual_ratio`` (residual at X against the OTA's own input error, at most 0.2), rows hold_slope and
+       cds_residual at every corner; dc_start bench: the dc row with N forced to 0 V and to vdd at the start.
+   * - R2
+     - Settling budgeted with a feedback factor of 0.3 into 2 pF at nominal current only; at 0.7 times the current
+       with slow_cold passives the first integrator needs 1.7 to 2.2 us.
+     - serious
+     - Both phases are budgeted from the phase table and closed at 0.7 times the current at slow_cold and slow_hot,
+       with switch resistance, at 1.3 us. OTA1 may take up to 9 uA.
+     - settle row at all four corners in CI; bias at 0.7 and 1.3 times in the crossing runs (pending).
+   * - R3
+     - Phase margin measured in p2 only, where the p1 network has the higher feedback factor and lighter load: about
+       43 deg in p1 for 60 deg in p2 on OTA2.
+     - serious
+     - The ota1 and ota2 benches break the loop in both phase networks and print each margin, differential and
+       common-mode.
+     - ota1 and ota2 rows at every corner, each printing ``phase_margin_deg`` and ``cm_phase_margin_deg`` for p1 and p2.
+   * - R4
+     - ``dc_gain_db`` read as the loop gain A beta: an OTA with A = 40 dB reads 29.5 dB at beta = 0.3.
+     - serious
+     - ``dc_gain_db`` is the OTA's own v(out)/v(in) at 10 Hz from the same run.
+     - unit test of the measurement on a linear macromodel with A = 40 dB and beta = 0.3.
+   * - R5
+     - No corner combined low supply with heat, where the folded cascode's upward swing is 0.171 V a side and its gain
+       about 6 dB lower.
+     - serious
+     - slow_hot (ss, 1.08 V, 85 C, wcs passives) in the locked corners; crossing runs from an unlocked configuration.
+     - every row at slow_hot in CI; crossing runs (pending).
+   * - R6
+     - A 22-bit decimator output wraps: 382 or more ones in a row read -2^21.
+     - serious
+     - 23-bit two's complement output.
+     - decimator bench with all-ones and all-zeros windows (pending: the decimator is not built yet).
+   * - R7
+     - A ``.tran`` without a maximum step takes over a million points and 17 to 42 minutes a run.
+     - serious
+     - Every long ``.tran`` has an explicit maximum step of 40 ns or less; the tt dc run was timed first.
+     - the timing note in ``doc/notes/dc-run-time.md``; CI wall time.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - m1
+     - At slow_cold VTN + abs(VTP) is about 1.15 V, so a transmission gate has a dead band near mid-rail.
+     - minor
+     - Mid-rail switches use L = 0.5 um gates (lower threshold in this kit). Switches near vcmi and vrefn are NMOS
+       alone, at vrefp PMOS alone. Cf1's switch sits on the X side, near vcmi.
+     - settle row at slow_cold.
+   * - m2
+     - The StrongARM latch with inputs near 0.6 V at slow_cold may be slow.
+     - minor
+     - It must decide 1 mV within the gap.
+     - quantizer bench at every corner, row quantizer_decision.
+   * - m3
+     - The power lines added to 15.6 uW, not 15 uW.
+     - minor
+     - Fixed in the plan.
+     - power row.
+   * - m4
+     - The ideal loop leaves the 256-cycle mean off by up to 0.016 FS.
+     - minor
+     - The model prints this floor beside the dc row.
+     - model bench (pending).
+   * - m5
+     - Copies made with m share one mismatch draw.
+     - minor
+     - Matched devices are separate instances; no m on the project's own subcircuits.
+     - dc_mismatch and startup_mismatch rows.
+   * - m6
+     - At fast_hot the noise is about 24 uV and the SNDR about 77.3 dB.
+     - minor
+     - Fixed in the plan.
+     - model bench (pending).
+   * - m7
+     - OTA2's finite gain leaks the second integrator and raises in-band quantization noise.
+     - minor
+     - The model takes OTA2's gain curve too.
+     - model bench (pending).
+   * - m8
+     - The 30% bias range holds only for a weak-inversion beta multiplier on rppd.
+     - minor
+     - The bias block is a weak-inversion beta multiplier on rppd.
+     - startup bench at every corner.
+   * - m9
+     - ``startup.error_pct`` could pass a bias that never starts.
+     - minor
+     - The deck prints 100 when the final current is under half the designed one.
+     - startup row, and the planted start-up fault.
+   * - m10
+     - ``dc.error_fs`` was signed.
+     - minor
+     - It is the absolute difference.
+     - unit tests of the bitstream measurement.
+   * - m11
+     - vcmi had no source.
+     - minor
+     - A port of the bias block.
+     - every bench that holds the bias block.
+   * - m12
+     - Complements such as p2b in the quantizer had no port.
+     - minor
+     - Made inside the block that needs them.
+     - netlists of int1_net and the quantizer.
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. None was simulated at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No row checked that the CDS works on transistors. An int1_net built as a plain integrator would still pass the
+       dc, settling and stability rows, and the model would still apply the CDS equations.
+     - serious
+     - The settle bench prints the hold slope error and the residual ratio, held by project rows at every corner.
+       The model must take both measured values, not assume them.
+     - rows hold_slope and cds_residual; the model part is pending.
+   * - S2
+     - The agreement row depends on the loop's starting state: from x2 = +1.25 mV and -1.25 mV the ideal loop settles
+       into two 16-cycle patterns whose x1 RMS differ by 14 to 17%.
+     - serious
+     - The model must start from the x1 and x2 of the transistor run after its 32 settling cycles and compare over the
+       same 256 cycles. The dc deck writes x1 at every cycle for this.
+     - agreement row (pending).
+   * - S3
+     - Drawing ota, cmfb and int1_net as separate leaves leaves the wires between them unchecked; 6 fF of p2 coupling
+       onto one side of N shifts X by about 7 mV, the whole offset allowance.
+     - serious
+     - integrator1 is to be drawn as one cell that places and routes the three leaves, with DRC, LVS and extraction on
+       that cell, and its netlist used in the settle, ota1 and dc benches.
+     - layout (pending).

@@ -1,0 +1,81 @@
+# Suwara
+
+Suwara is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for the readout
+channel of a microwatt sensor hub, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V. It samples at 256 kHz and is
+designed for 74 dB SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone. Full scale is ±0.5 V differential, set by the
+reference. The first integrator is a holding correlated-double-sampling (CDS) integrator, so its OTA can run on a few
+microamps with a low and nonlinear gain. A sinc3 decimator by 128 in SystemVerilog is to follow the modulator.
+
+```
+            +-------------------------- quantizer ---------------------------+
+ vinp/vinn -+--> integrator1 --x1--> integrator2 --x2--> adder 1:8:4 --> StrongARM --> SR latch --> dout
+            |   (holding CDS,        (plain,              ^   ^   ^                     |
+            |    OTA + CMFB)          OTA + CMFB)         u   x1  x2                    +--> dp, dn (reference select)
+            +-----------------------------------------------------+
+ clk --> clockgen --> p1 p1e p2 p2e pc and complements        bias --> ib1 ib2 vbcm vcmi
+```
+
+The loop is the feedforward form of MOD2: the integrators carry shaped quantization noise and only the adder sees the
+input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 : x2 are 1 : 8 : 4.
+
+## Results
+
+Every figure below comes from the schematic (transistor level with estimated wire loads), unless it says otherwise.
+None comes from an extracted layout yet, and the model is not built yet.
+
+RESULTS_TABLE
+
+Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
+
+## Set-up
+
+The project needs the `signoff` sign-off command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+NumPy, and GNU make. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+`make test` regenerates the gm/ID tables, runs the unit tests of the measurements and runs `signoff run
+signoff/suwara.toml` whole. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+
+## Use
+
+| Target | What it does |
+|---|---|
+| `make run` | the whole modulator at tt for DC inputs of ±0.25 FS, printing the bitstream mean, the input and the error |
+| `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner |
+| `make gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners (build/gmid_tables.csv) |
+| `make test` | everything that CI runs |
+
+## Blocks
+
+| Leaf | File | Function |
+|---|---|---|
+| ota | circuits/ota.sp | folded-cascode OTA with a PMOS input pair, used by both integrators |
+| cmfb | circuits/cmfb.sp | switched-capacitor common-mode feedback |
+| int1_net | circuits/int1_net.sp | Cs1, Cf1, Ch, Ccds and switches of the holding CDS integrator, with the reference switches |
+| int2_net | circuits/int2_net.sp | Cs2, Cf2 and switches of the plain second integrator |
+| quantizer | circuits/quantizer.sp | passive adder, StrongARM latch, SR latch and reference selects |
+| clockgen | circuits/clockgen.sp | non-overlapping two-phase clock with early phases and the comparator clock |
+| bias | circuits/bias.sp | weak-inversion beta multiplier on rppd with start-up, mirrors, vbcm and vcmi |
+
+The levels above, `circuits/integrator1.inc`, `circuits/integrator2.inc` and `circuits/modulator.inc`, are read by
+the benches. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk dout vdd vss. dout is high for v = +1.
+
+## Benches
+
+| Bench | Holds | Prints |
+|---|---|---|
+| dc | modulator | `error_fs`, the absolute difference of the bitstream mean over 256 cycles after 32 and the input; `power_uw` |
+| dc_start | modulator | `error_fs` with both OTA inputs of the first integrator forced to 0 V or to vdd at the start |
+| settle | integrator1 and bias | `settling_us` for the largest step of u - v, `hold_slope_error_pct`, `cds_residual_ratio` |
+| ota1, ota2 | ota, cmfb, the integrator network and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
+| startup | bias with its loads | `error_pct`, the bias current error 20 us after a 10 us supply ramp |
+| clockgen | clock generator with its loads | gaps, early-phase leads and widths |
+| quantizer | quantizer with its loads | decision time for 1 mV and the sign of each input |
+
+The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a note in
+`doc/notes/`.
