@@ -25,11 +25,12 @@ xmod vinp vinn vrefp vrefn vcm clk dout vdd 0 modulator
 xload doutb dout vdd 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
-.tran 2n {cycles*tclk} 0 40n
+.tran 2n {cycles*tclk} 0 40n uic
 .meas tran idd_avg avg i(vsup) from={32*tclk} to={cycles*tclk}
 .meas tran power_uw param='-idd_avg*vdd*1e6'
 
 .control
+set num_threads=1
 save v(dout) v(xmod.p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xmod.x1p) v(xmod.x1n) i(vsup)
 run
 let vindiff = v(vinp) - v(vinn)

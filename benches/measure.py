@@ -11,6 +11,8 @@ import numpy as np
 SETTLE_BAND = 1e-3
 SETTLE_COLUMNS = ["x1", "xres", "nres", "p1e", "p2", "p2e"]
 BITSTREAM_COLUMNS = ["dout", "p2", "vin", "vref"]
+STABILITY_COLUMNS = ["outp", "outn", "ivinjp", "ivinjn", "inp", "inn", "cmc", "ivinjc"]
+GAIN_FREQUENCY = 10.0
 SKIP_CYCLES = 32
 MEAN_CYCLES = 256
 
@@ -128,6 +130,112 @@ def settle(time, waves, walk=slice(1, -1)):
     }
 
 
+# Stability by Tian's method
+
+def read_ac(path, names):
+    """Complex vectors of an ngspice wrdata file of an AC run written with wr_singlescale:
+    the frequency, then the real and imaginary parts of each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})")
+    if table.shape[1] != 1 + 2 * len(names) or len(table) < 10:
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {len(table)} rows, expected {1 + 2 * len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not numbers")
+    frequency = table[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency does not increase")
+    return frequency, {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index, name in enumerate(names)}
+
+
+def return_ratio(voltage_run, current_run, injected):
+    """Loop gain from a voltage and a current injection at one break (Middlebrook's exact form).
+
+    x is the driver's side of the break and y the load's side, with v(y) - v(x) equal to the injected
+    voltage, and the injected current entering x. The probe current is read as ngspice gives it,
+    from y through the source to x."""
+    vx = voltage_run["vx"]
+    vy = vx + injected
+    current_y = -current_run["iprobe"]
+    current_x = injected - current_y
+
+    # T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -vx / vy and Ti = ix / iy, cleared of fractions so that
+    # a load side that takes no current (Ti infinite) gives T = Tv
+    numerator = -vx * current_x - vy * current_y
+    denominator = vy * current_x - vx * current_y + 2 * vy * current_y
+    if np.any(denominator == 0):
+        raise MeasureError("the injection runs are degenerate, so the loop is not closed through the break")
+    return numerator / denominator
+
+
+def phase_margin(frequency, loop):
+    """Phase margin and crossover of a negative-feedback loop gain, worst over every unity crossing."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so it never crosses unity")
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > np.pi / 2:
+        raise MeasureError(f"the loop gain has a phase of {np.degrees(phase[0]):.0f} deg at {frequency[0]:.3g} Hz, so the feedback is positive")
+    falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if not len(falling):
+        raise MeasureError(f"the loop gain stays above unity up to {frequency[-1]:.3g} Hz")
+    margins = []
+    for index in falling:
+        where = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+        angle = phase[index] + where * (phase[index + 1] - phase[index])
+        crossover = np.exp(np.log(frequency[index]) + where * (np.log(frequency[index + 1]) - np.log(frequency[index])))
+        margins.append((180 + np.degrees(angle), crossover))
+    return min(margins)
+
+
+def stability(folder, phases=(1, 2)):
+    """OTA gain at 10 Hz and the differential and common-mode margins in each phase network."""
+    figures = {}
+    for phase in phases:
+        runs = [read_ac(Path(folder) / f"stability_p{phase}_{run}.txt", STABILITY_COLUMNS) for run in (1, 2, 3, 4)]
+        frequency = runs[0][0]
+        for other, _ in runs[1:]:
+            if len(other) != len(frequency) or np.any(np.abs(other / frequency - 1) > 1e-6):
+                raise MeasureError(f"phase {phase}: the four runs have different frequencies")
+        waves = [run[1] for run in runs]
+
+        # Differential loop, broken at the OTA outputs
+        differential = return_ratio(
+            {"vx": waves[0]["outp"] - waves[0]["outn"]},
+            {"iprobe": waves[1]["ivinjp"] - waves[1]["ivinjn"]},
+            2.0,
+        )
+        margin, crossover = phase_margin(frequency, differential)
+
+        # Common-mode loop, broken at cmc
+        common = return_ratio({"vx": waves[2]["cmc"]}, {"iprobe": waves[3]["ivinjc"]}, 1.0)
+        cm_margin, cm_crossover = phase_margin(frequency, common)
+
+        # OTA's own gain, output over input in the voltage run
+        if abs(frequency[0] / GAIN_FREQUENCY - 1) > 0.01:
+            raise MeasureError(f"the sweep starts at {frequency[0]:.3g} Hz, not at {GAIN_FREQUENCY:g} Hz")
+        output = waves[0]["outp"][0] - waves[0]["outn"][0]
+        error = waves[0]["inp"][0] - waves[0]["inn"][0]
+        if abs(error) == 0:
+            raise MeasureError(f"phase {phase}: the OTA input reads exactly zero")
+        gain = abs(output / error)
+
+        figures[f"dc_gain_p{phase}_db"] = 20 * np.log10(gain)
+        figures[f"loop_gain_p{phase}_db"] = 20 * np.log10(abs(differential[0]))
+        figures[f"phase_margin_p{phase}_deg"] = margin
+        figures[f"crossover_p{phase}_mhz"] = crossover / 1e6
+        figures[f"cm_phase_margin_p{phase}_deg"] = cm_margin
+        figures[f"cm_crossover_p{phase}_mhz"] = cm_crossover / 1e6
+    for name in ("dc_gain", "phase_margin", "cm_phase_margin"):
+        unit = "db" if name == "dc_gain" else "deg"
+        figures[f"{name}_{unit}"] = min(figures[f"{name}_p{phase}_{unit}"] for phase in phases)
+    return figures
+
+
 # Bitstream mean of the dc run
 
 def bitstream(time, waves, skip=SKIP_CYCLES, count=MEAN_CYCLES):
@@ -148,8 +256,8 @@ def bitstream(time, waves, skip=SKIP_CYCLES, count=MEAN_CYCLES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["settle", "bitstream"])
-    parser.add_argument("--data", help="the wrdata file (default: in $SIGNOFF_DIR)")
+    parser.add_argument("what", choices=["settle", "bitstream", "stability"])
+    parser.add_argument("--data", help="the wrdata file, or the folder of the stability files (default: $SIGNOFF_DIR)")
     parser.add_argument("--walk", default="1:-1", help="p2 phases for the hold slope and residual, as FIRST:END")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -157,6 +265,8 @@ def main(argv=None):
         if args.what == "settle":
             first, end = (int(word) if word else None for word in args.walk.split(":"))
             figures = settle(*read_wrdata(args.data or folder / "settle.txt", SETTLE_COLUMNS), slice(first, end))
+        elif args.what == "stability":
+            figures = stability(Path(args.data) if args.data else folder)
         else:
             figures = bitstream(*read_wrdata(args.data or folder / "dc.txt", BITSTREAM_COLUMNS))
     except MeasureError as error:

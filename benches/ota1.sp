@@ -82,15 +82,16 @@ xcaddn addn vcm cap_cmim w=11u l=11u
 .control
 set num_threads=1
 set wr_singlescale
-set wr_vecnames
-save v(cmc) v(outp) v(outn)
+save v(cmc) v(outp) v(outn) v(vbcm)
 
-* Settle the CMFB with running clocks
-tran 10n 39.06u 0 20n
-meas tran cmcp1 find v(cmc) at=38.95u
-meas tran cmcp2 find v(cmc) at=37.00u
-meas tran cmtran find v(outp) at=38.95u
-meas tran vbcmdc find v(cmc) at=0
+* Settle the bias and CMFB with running clocks, starting from zero
+* ngspice finds no DC operating point for this deck with the clocks at their first levels, so the run
+* starts from all nodes at 0 V, as after a fast supply edge.
+tran 10n 78.125u 0 20n uic
+meas tran cmcp1 find v(cmc) at=76.0u
+meas tran cmcp2 find v(cmc) at=77.9u
+meas tran cmtran find v(outp) at=77.9u
+meas tran vbcmdc find v(vbcm) at=77.9u
 let shift1 = cmcp1 - vbcmdc
 let shift2 = cmcp2 - vbcmdc
 set shift1 = $&shift1

@@ -61,6 +61,7 @@ xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
 
 .options method=gear reltol=1e-4
 .control
+set num_threads=1
 save v(x1p) v(x1n) v(xint1.xnet.sump) v(xint1.xnet.sumn) v(xint1.np) v(xint1.nn) v(p1e) v(p2) v(p2e)
 tran 1n 132.8125u 0 10n
 let x1 = v(x1p) - v(x1n)

@@ -17,6 +17,7 @@ xota2 vcmi vcmi out2p out2n vbcm load2 vdd 0 ota
 .save i(vm1) i(vm2) i(vmdd) v(vcmi) v(vbcm)
 
 .control
+set num_threads=1
 * start from 0 V with no operating point
 tran 10n 200u 0 40n uic
 

@@ -168,3 +168,143 @@ class InputTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def loop_runs(frequency, gm, ro, co, cl, beta, pole, cm_gain=200.0, cm_pole=2e6):
+    """The four injection runs of a loop with known parts.
+
+    The driver has transconductance gm, output resistance ro and capacitance co, and senses the load
+    side through beta / (1 + s / pole); the load side is cl. The common-mode loop is a single pole."""
+    s = 2j * np.pi * frequency
+    yo = 1 / ro + s * co
+    yl = s * cl
+    h = beta / (1 + s / (2 * np.pi * pole))
+    total = yo + gm * h + yl
+
+    # Voltage run: 2 V across the break, differential
+    vy = 2 * yo / total
+    vx = vy - 2
+    error = -h * vy
+    voltage = {"outp": vx / 2, "outn": -vx / 2, "ivinjp": 0 * s, "ivinjn": 0 * s,
+               "inp": error / 2, "inn": -error / 2}
+
+    # Current run: 2 A into the driver's side, differential
+    v = 2 / total
+    iy = yl * v
+    current = {"outp": v / 2, "outn": -v / 2, "ivinjp": -iy / 2, "ivinjn": iy / 2,
+               "inp": -h * v / 2, "inn": h * v / 2}
+
+    # Common-mode loop with an ideal voltage driver: T = cm_gain / (1 + s / cm_pole)
+    cm_loop = cm_gain / (1 + s / (2 * np.pi * cm_pole))
+    cm_voltage = {"cmc": -cm_loop / (1 + cm_loop)}
+    cm_current = {"ivinjc": 0 * s + 1e-30}
+
+    runs = []
+    for extra in (voltage, current, cm_voltage, cm_current):
+        wave = {name: np.zeros_like(s) for name in measure.STABILITY_COLUMNS}
+        wave.update(extra)
+        runs.append(wave)
+    return runs
+
+
+def known_loop(frequency, gm, ro, co, cl, beta, pole):
+    s = 2j * np.pi * frequency
+    return gm * beta / (1 + s / (2 * np.pi * pole)) / (1 / ro + s * (co + cl))
+
+
+def exact_margin(loop_function):
+    """Phase margin read off a dense grid, apart from the measurement's interpolation."""
+    frequency = np.logspace(3, 9, 600001)
+    loop = loop_function(frequency)
+    index = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[index])), frequency[index]
+
+
+def write_ac(path, frequency, wave):
+    columns = [frequency]
+    for name in measure.STABILITY_COLUMNS:
+        columns += [wave[name].real, wave[name].imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+class StabilityTest(unittest.TestCase):
+    frequency = np.logspace(1, 9, 321)
+    first = dict(gm=10e-6, ro=10e6, co=0.2e-12, cl=0.8e-12, beta=0.3, pole=3e6)
+    second = dict(gm=10e-6, ro=10e6, co=0.2e-12, cl=0.3e-12, beta=0.7, pole=1.5e6)
+
+    def write_phases(self, folder, networks):
+        for phase, parts in zip((1, 2), networks):
+            for run, wave in enumerate(loop_runs(self.frequency, **parts), start=1):
+                write_ac(Path(folder) / f"stability_p{phase}_{run}.txt", self.frequency, wave)
+
+    def expected_margin(self, parts):
+        loop = known_loop(self.frequency, **parts)
+        return measure.phase_margin(self.frequency, loop)[0]
+
+    def test_gain_is_the_ota_own_not_the_loop(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_phases(folder, [self.first, self.second])
+            figures = measure.stability(folder)
+        self.assertAlmostEqual(figures["dc_gain_db"], 40.0, delta=0.2)
+        self.assertAlmostEqual(figures["loop_gain_p1_db"], 40 + 20 * np.log10(0.3), delta=0.2)
+
+    def test_margin_of_a_known_loop(self):
+        # Poles at 15.9 kHz and 3 MHz, crossover near beta gm / (2 pi C) = 0.48 MHz
+        margin, crossover = exact_margin(lambda frequency: known_loop(frequency, **self.first))
+        self.assertGreater(margin, 80)
+        self.assertLess(margin, 86)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_phases(folder, [self.first, self.first])
+            figures = measure.stability(folder)
+        self.assertAlmostEqual(figures["phase_margin_p1_deg"], margin, delta=1.0)
+        self.assertAlmostEqual(figures["crossover_p1_mhz"], crossover / 1e6, delta=0.05 * crossover / 1e6)
+        self.assertAlmostEqual(figures["cm_phase_margin_deg"], 180 - np.degrees(np.arctan(200)), delta=1.0)
+
+    def test_worst_phase_in_both_orders(self):
+        low = min(self.expected_margin(self.first), self.expected_margin(self.second))
+        high = max(self.expected_margin(self.first), self.expected_margin(self.second))
+        self.assertGreater(high - low, 10)
+        for networks in ([self.first, self.second], [self.second, self.first]):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_phases(folder, networks)
+                figures = measure.stability(folder)
+            self.assertAlmostEqual(figures["phase_margin_deg"], low, delta=1.0)
+
+    def test_positive_feedback_is_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_phases(folder, [dict(self.first, beta=-0.3), self.second])
+            with self.assertRaises(measure.MeasureError):
+                measure.stability(folder)
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_phases(folder, [self.first, self.second])
+            (Path(folder) / "stability_p2_4.txt").unlink()
+            with self.assertRaises(measure.MeasureError):
+                measure.stability(folder)
+
+    def test_garbled_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_phases(folder, [self.first, self.second])
+            (Path(folder) / "stability_p1_2.txt").write_text("1 2 3\nnot a number\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.stability(folder)
+
+
+class MacromodelTest(unittest.TestCase):
+    """The ota1 bench's loop breaks and measurement on a linear OTA with A = 40 dB in a beta = 0.3 loop."""
+
+    def test_gain_of_a_40_db_macromodel(self):
+        deck = ROOT / "tests" / "cases" / "ota_macromodel.sp"
+        with tempfile.TemporaryDirectory() as folder:
+            print("running ngspice on the OTA macromodel", file=sys.stderr)
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            figures = measure.stability(folder)
+        self.assertAlmostEqual(figures["dc_gain_db"], 40.0, delta=0.2)
+        self.assertAlmostEqual(figures["loop_gain_p1_db"], 40 + 20 * np.log10(0.3), delta=0.3)
+        # 20 uS into 5 MOhm and 1.31 pF a side (load, feedback in series, CMFB sense), second pole at 10 MHz
+        margin, crossover = exact_margin(
+            lambda frequency: known_loop(frequency, gm=20e-6, ro=5e6, co=0, cl=1.31e-12, beta=0.3, pole=10e6))
+        self.assertAlmostEqual(figures["phase_margin_deg"], margin, delta=1.0)
+        self.assertAlmostEqual(figures["crossover_p1_mhz"], crossover / 1e6, delta=0.03 * crossover / 1e6)
