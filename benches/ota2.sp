@@ -6,6 +6,35 @@
 .param hidn={mode==0 ? vdd : 0}
 .options method=gear reltol=1e-4
 
+* Operating-point guesses for the held phases, taken from the end of the clocked run
+* From all nodes at 0 V, Newton's method finds no operating point for the held phases: the beta
+* multiplier and the folded cascode start from their zero-current states. The first run (mode 0)
+* uses none, since it starts from 0 V (uic).
+.param ns_b_pg=0 ns_b_ng=0 ns_b_gc=0 ns_b_gca=0 ns_b_s1=0 ns_b_s2=0 ns_b_d2=0 ns_b_k=0 ns_vcmi=0 ns_ib1=0 ns_ib2=0 ns_vbcm=0 ns_o_bp=0 ns_o_bpc=0 ns_o_bnc=0 ns_o_bns=0 ns_o_tail=0 ns_o_foldp=0 ns_o_foldn=0 ns_o_topp=0 ns_o_topn=0 ns_outpo=0 ns_outno=0
+.nodeset v(xbias.pg)={ns_b_pg}
+.nodeset v(xbias.ng)={ns_b_ng}
+.nodeset v(xbias.gc)={ns_b_gc}
+.nodeset v(xbias.gca)={ns_b_gca}
+.nodeset v(xbias.s1)={ns_b_s1}
+.nodeset v(xbias.s2)={ns_b_s2}
+.nodeset v(xbias.d2)={ns_b_d2}
+.nodeset v(xbias.k)={ns_b_k}
+.nodeset v(vcmi)={ns_vcmi}
+.nodeset v(ib1)={ns_ib1}
+.nodeset v(ib2)={ns_ib2}
+.nodeset v(vbcm)={ns_vbcm}
+.nodeset v(xota.bp)={ns_o_bp}
+.nodeset v(xota.bpc)={ns_o_bpc}
+.nodeset v(xota.bnc)={ns_o_bnc}
+.nodeset v(xota.bns)={ns_o_bns}
+.nodeset v(xota.tail)={ns_o_tail}
+.nodeset v(xota.foldp)={ns_o_foldp}
+.nodeset v(xota.foldn)={ns_o_foldn}
+.nodeset v(xota.topp)={ns_o_topp}
+.nodeset v(xota.topn)={ns_o_topn}
+.nodeset v(outpo)={ns_outpo}
+.nodeset v(outno)={ns_outno}
+
 * Supply, references and common mode
 vdd vdd 0 {vdd}
 vcms vcms 0 {vcm}
@@ -69,11 +98,16 @@ xaddn addn p1 outn 0 sg13_lv_nmos w=0.6u l=1u
 xaddnp addn p1b outn vdd sg13_lv_pmos w=0.6u l=1u
 xcaddp addp vcm cap_cmim w=7.2u l=7.2u
 xcaddn addn vcm cap_cmim w=7.2u l=7.2u
+* the adder's reset switches return the bottom plates to vcm in p2, as in the quantizer
+xaddrp addp p2 vcm 0 sg13_lv_nmos w=0.6u l=1u
+xaddrpp addp p2b vcm vdd sg13_lv_pmos w=0.6u l=1u
+xaddrn addn p2 vcm 0 sg13_lv_nmos w=0.6u l=1u
+xaddrnp addn p2b vcm vdd sg13_lv_pmos w=0.6u l=1u
 
 .control
 set num_threads=1
 set wr_singlescale
-save v(cmc) v(outp) v(outn) v(vbcm)
+save v(cmc) v(outp) v(outn) v(vbcm) v(xbias.pg) v(xbias.ng) v(xbias.gc) v(xbias.gca) v(xbias.s1) v(xbias.s2) v(xbias.d2) v(xbias.k) v(vcmi) v(ib1) v(ib2) v(xota.bp) v(xota.bpc) v(xota.bnc) v(xota.bns) v(xota.tail) v(xota.foldp) v(xota.foldn) v(xota.topp) v(xota.topn) v(outpo) v(outno)
 
 * Settle the bias and CMFB with running clocks, starting from zero
 * ngspice finds no DC operating point for this deck with the clocks at their first levels, so the run
@@ -83,11 +117,57 @@ meas tran cmcp1 find v(cmc) at=76.0u
 meas tran cmcp2 find v(cmc) at=77.9u
 meas tran cmtran find v(outp) at=77.9u
 meas tran vbcmdc find v(vbcm) at=77.9u
+meas tran fin_b_pg find v(xbias.pg) at=77.9u
+meas tran fin_b_ng find v(xbias.ng) at=77.9u
+meas tran fin_b_gc find v(xbias.gc) at=77.9u
+meas tran fin_b_gca find v(xbias.gca) at=77.9u
+meas tran fin_b_s1 find v(xbias.s1) at=77.9u
+meas tran fin_b_s2 find v(xbias.s2) at=77.9u
+meas tran fin_b_d2 find v(xbias.d2) at=77.9u
+meas tran fin_b_k find v(xbias.k) at=77.9u
+meas tran fin_vcmi find v(vcmi) at=77.9u
+meas tran fin_ib1 find v(ib1) at=77.9u
+meas tran fin_ib2 find v(ib2) at=77.9u
+meas tran fin_vbcm find v(vbcm) at=77.9u
+meas tran fin_o_bp find v(xota.bp) at=77.9u
+meas tran fin_o_bpc find v(xota.bpc) at=77.9u
+meas tran fin_o_bnc find v(xota.bnc) at=77.9u
+meas tran fin_o_bns find v(xota.bns) at=77.9u
+meas tran fin_o_tail find v(xota.tail) at=77.9u
+meas tran fin_o_foldp find v(xota.foldp) at=77.9u
+meas tran fin_o_foldn find v(xota.foldn) at=77.9u
+meas tran fin_o_topp find v(xota.topp) at=77.9u
+meas tran fin_o_topn find v(xota.topn) at=77.9u
+meas tran fin_outpo find v(outpo) at=77.9u
+meas tran fin_outno find v(outno) at=77.9u
 let shift1 = cmcp1 - vbcmdc
 let shift2 = cmcp2 - vbcmdc
 set shift1 = $&shift1
 set shift2 = $&shift2
 echo cmc level p1 $&cmcp1 p2 $&cmcp2
+alterparam ns_b_pg=$&fin_b_pg
+alterparam ns_b_ng=$&fin_b_ng
+alterparam ns_b_gc=$&fin_b_gc
+alterparam ns_b_gca=$&fin_b_gca
+alterparam ns_b_s1=$&fin_b_s1
+alterparam ns_b_s2=$&fin_b_s2
+alterparam ns_b_d2=$&fin_b_d2
+alterparam ns_b_k=$&fin_b_k
+alterparam ns_vcmi=$&fin_vcmi
+alterparam ns_ib1=$&fin_ib1
+alterparam ns_ib2=$&fin_ib2
+alterparam ns_vbcm=$&fin_vbcm
+alterparam ns_o_bp=$&fin_o_bp
+alterparam ns_o_bpc=$&fin_o_bpc
+alterparam ns_o_bnc=$&fin_o_bnc
+alterparam ns_o_bns=$&fin_o_bns
+alterparam ns_o_tail=$&fin_o_tail
+alterparam ns_o_foldp=$&fin_o_foldp
+alterparam ns_o_foldn=$&fin_o_foldn
+alterparam ns_o_topp=$&fin_o_topp
+alterparam ns_o_topn=$&fin_o_topn
+alterparam ns_outpo=$&fin_outpo
+alterparam ns_outno=$&fin_outno
 destroy all
 
 * Each held phase: OTA gain, then Tian's runs at the outputs and at cmc

@@ -43,12 +43,15 @@ Cdn dn 0 50f
 Cdout dout 0 10f
 
 .options method=gear reltol=1e-4
-.save v(vddq) v(p1) v(p2) v(dout) i(vddq)
+.save v(vddq) v(p1) v(p2) v(dout) v(xdut.setb) v(xdut.resetb) i(vddq)
 
 .control
 set num_threads=1
 tran 0.1n 59.59375u 0 5n
 let half = 0.5 * v(vddq)[0]
+* The latch has decided when one of its buffered outputs has fallen: setb or resetb, both high in reset.
+* Timing dout instead misses every cycle in which v keeps its value, since dout has no edge then.
+let decided = v(xdut.setb) * v(xdut.resetb) / v(vddq)
 
 * read v in the middle of each p2
 meas tran v1 find v(dout) at=7.83594u
@@ -66,50 +69,51 @@ meas tran v12 find v(dout) at=50.80469u
 meas tran v13 find v(dout) at=54.71094u
 meas tran v14 find v(dout) at=58.61719u
 
-* time p1 falling to dout and dout to p2 rising in each cycle
-meas tran dec1 trig v(p1) val=$&half fall=1 td=6.75938u targ v(dout) val=$&half cross=1 td=6.75938u
-meas tran slack1 trig v(dout) val=$&half cross=1 td=6.75938u targ v(p2) val=$&half rise=1 td=6.75938u
-meas tran dec2 trig v(p1) val=$&half fall=1 td=10.66563u targ v(dout) val=$&half cross=1 td=10.66563u
-meas tran slack2 trig v(dout) val=$&half cross=1 td=10.66563u targ v(p2) val=$&half rise=1 td=10.66563u
-meas tran dec3 trig v(p1) val=$&half fall=1 td=14.57188u targ v(dout) val=$&half cross=1 td=14.57188u
-meas tran slack3 trig v(dout) val=$&half cross=1 td=14.57188u targ v(p2) val=$&half rise=1 td=14.57188u
-meas tran dec4 trig v(p1) val=$&half fall=1 td=18.47812u targ v(dout) val=$&half cross=1 td=18.47812u
-meas tran slack4 trig v(dout) val=$&half cross=1 td=18.47812u targ v(p2) val=$&half rise=1 td=18.47812u
-meas tran dec5 trig v(p1) val=$&half fall=1 td=22.38438u targ v(dout) val=$&half cross=1 td=22.38438u
-meas tran slack5 trig v(dout) val=$&half cross=1 td=22.38438u targ v(p2) val=$&half rise=1 td=22.38438u
-meas tran dec6 trig v(p1) val=$&half fall=1 td=26.29063u targ v(dout) val=$&half cross=1 td=26.29063u
-meas tran slack6 trig v(dout) val=$&half cross=1 td=26.29063u targ v(p2) val=$&half rise=1 td=26.29063u
-meas tran dec7 trig v(p1) val=$&half fall=1 td=30.19688u targ v(dout) val=$&half cross=1 td=30.19688u
-meas tran slack7 trig v(dout) val=$&half cross=1 td=30.19688u targ v(p2) val=$&half rise=1 td=30.19688u
-meas tran dec8 trig v(p1) val=$&half fall=1 td=34.10312u targ v(dout) val=$&half cross=1 td=34.10312u
-meas tran slack8 trig v(dout) val=$&half cross=1 td=34.10312u targ v(p2) val=$&half rise=1 td=34.10312u
-meas tran dec9 trig v(p1) val=$&half fall=1 td=38.00937u targ v(dout) val=$&half cross=1 td=38.00937u
-meas tran slack9 trig v(dout) val=$&half cross=1 td=38.00937u targ v(p2) val=$&half rise=1 td=38.00937u
-meas tran dec10 trig v(p1) val=$&half fall=1 td=41.91562u targ v(dout) val=$&half cross=1 td=41.91562u
-meas tran slack10 trig v(dout) val=$&half cross=1 td=41.91562u targ v(p2) val=$&half rise=1 td=41.91562u
-meas tran dec11 trig v(p1) val=$&half fall=1 td=45.82187u targ v(dout) val=$&half cross=1 td=45.82187u
-meas tran slack11 trig v(dout) val=$&half cross=1 td=45.82187u targ v(p2) val=$&half rise=1 td=45.82187u
-meas tran dec12 trig v(p1) val=$&half fall=1 td=49.72812u targ v(dout) val=$&half cross=1 td=49.72812u
-meas tran slack12 trig v(dout) val=$&half cross=1 td=49.72812u targ v(p2) val=$&half rise=1 td=49.72812u
-meas tran dec13 trig v(p1) val=$&half fall=1 td=53.63437u targ v(dout) val=$&half cross=1 td=53.63437u
-meas tran slack13 trig v(dout) val=$&half cross=1 td=53.63437u targ v(p2) val=$&half rise=1 td=53.63437u
-meas tran dec14 trig v(p1) val=$&half fall=1 td=57.54062u targ v(dout) val=$&half cross=1 td=57.54062u
-meas tran slack14 trig v(dout) val=$&half cross=1 td=57.54062u targ v(p2) val=$&half rise=1 td=57.54062u
+* time p1 falling to the decision, and the decision to p2 rising, in each cycle
+meas tran dec1 trig v(p1) val=$&half fall=1 td=6.75938u targ decided val=$&half fall=1 td=6.75938u
+meas tran slack1 trig decided val=$&half fall=1 td=6.75938u targ v(p2) val=$&half rise=1 td=6.75938u
+meas tran dec2 trig v(p1) val=$&half fall=1 td=10.66563u targ decided val=$&half fall=1 td=10.66563u
+meas tran slack2 trig decided val=$&half fall=1 td=10.66563u targ v(p2) val=$&half rise=1 td=10.66563u
+meas tran dec3 trig v(p1) val=$&half fall=1 td=14.57188u targ decided val=$&half fall=1 td=14.57188u
+meas tran slack3 trig decided val=$&half fall=1 td=14.57188u targ v(p2) val=$&half rise=1 td=14.57188u
+meas tran dec4 trig v(p1) val=$&half fall=1 td=18.47812u targ decided val=$&half fall=1 td=18.47812u
+meas tran slack4 trig decided val=$&half fall=1 td=18.47812u targ v(p2) val=$&half rise=1 td=18.47812u
+meas tran dec5 trig v(p1) val=$&half fall=1 td=22.38438u targ decided val=$&half fall=1 td=22.38438u
+meas tran slack5 trig decided val=$&half fall=1 td=22.38438u targ v(p2) val=$&half rise=1 td=22.38438u
+meas tran dec6 trig v(p1) val=$&half fall=1 td=26.29063u targ decided val=$&half fall=1 td=26.29063u
+meas tran slack6 trig decided val=$&half fall=1 td=26.29063u targ v(p2) val=$&half rise=1 td=26.29063u
+meas tran dec7 trig v(p1) val=$&half fall=1 td=30.19688u targ decided val=$&half fall=1 td=30.19688u
+meas tran slack7 trig decided val=$&half fall=1 td=30.19688u targ v(p2) val=$&half rise=1 td=30.19688u
+meas tran dec8 trig v(p1) val=$&half fall=1 td=34.10312u targ decided val=$&half fall=1 td=34.10312u
+meas tran slack8 trig decided val=$&half fall=1 td=34.10312u targ v(p2) val=$&half rise=1 td=34.10312u
+meas tran dec9 trig v(p1) val=$&half fall=1 td=38.00937u targ decided val=$&half fall=1 td=38.00937u
+meas tran slack9 trig decided val=$&half fall=1 td=38.00937u targ v(p2) val=$&half rise=1 td=38.00937u
+meas tran dec10 trig v(p1) val=$&half fall=1 td=41.91562u targ decided val=$&half fall=1 td=41.91562u
+meas tran slack10 trig decided val=$&half fall=1 td=41.91562u targ v(p2) val=$&half rise=1 td=41.91562u
+meas tran dec11 trig v(p1) val=$&half fall=1 td=45.82187u targ decided val=$&half fall=1 td=45.82187u
+meas tran slack11 trig decided val=$&half fall=1 td=45.82187u targ v(p2) val=$&half rise=1 td=45.82187u
+meas tran dec12 trig v(p1) val=$&half fall=1 td=49.72812u targ decided val=$&half fall=1 td=49.72812u
+meas tran slack12 trig decided val=$&half fall=1 td=49.72812u targ v(p2) val=$&half rise=1 td=49.72812u
+meas tran dec13 trig v(p1) val=$&half fall=1 td=53.63437u targ decided val=$&half fall=1 td=53.63437u
+meas tran slack13 trig decided val=$&half fall=1 td=53.63437u targ v(p2) val=$&half rise=1 td=53.63437u
+meas tran dec14 trig v(p1) val=$&half fall=1 td=57.54062u targ decided val=$&half fall=1 td=57.54062u
+meas tran slack14 trig decided val=$&half fall=1 td=57.54062u targ v(p2) val=$&half rise=1 td=57.54062u
 meas tran iavg avg i(vddq) from=4.90625u to=59.59375u
 
 * report
-let sign_u_pos = v1 > half
-let sign_u_neg = v2 > half
-let sign_x1_pos = v3 > half
-let sign_x1_neg = v4 > half
-let sign_x2_pos = v5 > half
-let sign_x2_neg = v6 > half
-let weight_x1_over_u6 = v7 > half
-let weight_u10_over_x1 = v8 < half
-let weight_x2_over_u3 = v9 > half
-let weight_u5_over_x2 = v10 < half
-let weight_x1_over_x2_1p8 = v11 > half
-let weight_x2_2p2_over_x1 = v12 < half
+* ngspice's control language reads > and < as redirection, so the comparisons use gt and lt.
+let sign_u_pos = v1 gt half
+let sign_u_neg = v2 lt half
+let sign_x1_pos = v3 gt half
+let sign_x1_neg = v4 lt half
+let sign_x2_pos = v5 gt half
+let sign_x2_neg = v6 lt half
+let weight_x1_over_u6 = v7 gt half
+let weight_u10_over_x1 = v8 lt half
+let weight_x2_over_u3 = v9 gt half
+let weight_u5_over_x2 = v10 lt half
+let weight_x1_over_x2_1p8 = v11 gt half
+let weight_x2_2p2_over_x1 = v12 lt half
 let decision_1mv_ns = 1e9 * max(dec13, dec14)
 let decision_ns = dec1
 let decision_ns = max(decision_ns, dec2)
@@ -142,6 +146,11 @@ let valid_before_p2_ns = min(valid_before_p2_ns, slack13)
 let valid_before_p2_ns = min(valid_before_p2_ns, slack14)
 let valid_before_p2_ns = 1e9 * valid_before_p2_ns
 let idd_ua = -iavg * 1e6
+let checks_passed = sign_u_pos + sign_u_neg + sign_x1_pos + sign_x1_neg + sign_x2_pos + sign_x2_neg
+let checks_passed = checks_passed + weight_x1_over_u6 + weight_u10_over_x1 + weight_x2_over_u3
+let checks_passed = checks_passed + weight_u5_over_x2 + weight_x1_over_x2_1p8 + weight_x2_2p2_over_x1
+let wrong_decisions = 12 - checks_passed
+print wrong_decisions
 print sign_u_pos sign_u_neg sign_x1_pos sign_x1_neg sign_x2_pos sign_x2_neg
 print weight_x1_over_u6 weight_u10_over_x1 weight_x2_over_u3 weight_u5_over_x2 weight_x1_over_x2_1p8 weight_x2_2p2_over_x1
 print decision_ns decision_1mv_ns valid_before_p2_ns idd_ua

@@ -40,10 +40,12 @@ Xp2b p2b q2 vdd vss sg13g2_inv_4
 
 * comparator clock
 * pc rises about 3 ns after p1 has fallen at the load, so the adder switches are fully off when the latch
-* kicks back into the adder. It falls once p2 has fallen with clk high.
+* kicks back into the adder. It falls as p2 rises, once the SR latch holds v, and stays low while clk is
+* high (the gap after p2 and all of p1). The latch thus resets while the adder's top plates are still
+* tied to vcm in p2. Reset at the end of p2, as first drawn, kicked the top plates just as they were
+* left floating, by an amount that followed the last decision (see doc/notes).
 Xpcd p1late p1 vdd vss pc_delay
-Xp2end p2end clkb p2 vdd vss sg13g2_nor2_1
-Xpcn pcn p1late p2end vdd vss sg13g2_or2_1
+Xpcn pcn p1late p2 clki vdd vss sg13g2_or3_1
 Xpc pc pcn vdd vss sg13g2_inv_2
 
 * estimated wire loads
