@@ -25,14 +25,13 @@ xmod vinp vinn vrefp vrefn vcm clk dout vdd 0 modulator
 xload doutb dout vdd 0 sg13g2_inv_1
 
 .options method=trap reltol=1e-3 klu rshunt=1e12
-* rshunt: 1 TOhm from every node to ground. Nodes that float between phases (the bottom plates of Cs1
-* in the gaps, the hold nodes) otherwise leave Newton's method a near-singular matrix, and the run
-* stopped at a clock edge with 'timestep too small'. 1 TOhm moves 1 pF by about 1 uV a cycle.
+* rshunt: 1 TOhm from every node to ground, a leakage floor for the nodes that float between phases
+* (the bottom plates of Cs1 in the gaps, the hold nodes); it moves 1 pF by about 1 uV a cycle.
 * No operating point: ngspice finds none with the clocks at their first levels, so the run starts
 * from zero (uic) and the 32 settling cycles include the bias start-up.
-* Maximum step 200 ns, a twentieth of a clock period; the clock source's breakpoints set the steps
-* at every edge. Trapezoidal steps with reltol 1e-3 take a fifth of the CPU time of gear at 1e-4.
-.tran 2n {cycles*tclk} 0 200n uic
+* Maximum step 40 ns, as the design review asks for every long run; the clock source's breakpoints
+* set the steps at every edge.
+.tran 2n {cycles*tclk} 0 40n uic
 .meas tran idd_avg avg i(vsup) from={32*tclk} to={cycles*tclk}
 .meas tran power_uw param='-idd_avg*vdd*1e6'
 

@@ -42,7 +42,9 @@ Cdp dp 0 50f
 Cdn dn 0 50f
 Cdout dout 0 10f
 
-.options method=gear reltol=1e-4
+* reltol 1e-5: at 1e-4 the Newton tolerance on the latch nodes near 1 V is about 0.1 mV, the size of
+* the smallest latch inputs here, and two 1 mV x2 cases read wrong from that alone (see doc/notes).
+.options method=gear reltol=1e-5
 .save v(vddq) v(p1) v(p2) v(dout) v(xdut.setb) v(xdut.resetb) i(vddq)
 
 .control

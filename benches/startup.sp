@@ -30,7 +30,8 @@ meas tran vcmi_final find v(vcmi) at=200u
 meas tran vbcm_final find v(vbcm) at=200u
 
 * count a core that never started as a full error
-if ib1_final < 0.5e-6
+* lt, since the control language may read < as redirection
+if ib1_final lt 0.5e-6
   let error_pct = 100
 else
   let error_pct = 100 * abs(ib1_early - ib1_final) / ib1_final

@@ -98,12 +98,12 @@ xpa8 ib1 pg vdd vdd sg13_lv_pmos w=2u l=4u
 xpa9 ib1 pg vdd vdd sg13_lv_pmos w=2u l=4u
 xpa10 ib1 pg vdd vdd sg13_lv_pmos w=2u l=4u
 
-* ib2 mirror, five units (0.5 uA)
+* ib2 mirror, three units (0.3 uA)
+* The second integrator's errors are shaped by the first, so OTA2 runs on 0.3 of OTA1's current.
+* At five units (0.5 uA) the analog power was 25.5 uW at tt, over the power row (see doc/notes).
 xpb1 ib2 pg vdd vdd sg13_lv_pmos w=2u l=4u
 xpb2 ib2 pg vdd vdd sg13_lv_pmos w=2u l=4u
 xpb3 ib2 pg vdd vdd sg13_lv_pmos w=2u l=4u
-xpb4 ib2 pg vdd vdd sg13_lv_pmos w=2u l=4u
-xpb5 ib2 pg vdd vdd sg13_lv_pmos w=2u l=4u
 
 * vbcm diode, two units (0.2 uA) at 0.25 uA/um like the OTA sinks
 xpc1 vbcm pg vdd vdd sg13_lv_pmos w=2u l=4u

@@ -68,11 +68,16 @@ Cw16 clk vss 2f
 Cw17 p1late vss 2f
 .ends clockgen
 
-* RC delay of the falling edge
-* The delay rests on rppd and cap_cmim, whose spread over corners is far below that of gate delays.
-.subckt rc_delay out in vdd vss params: rl=100u cw=6u
+* RC delay
+* The resistor is an always-on transmission gate of long-channel devices. A kit rppd resistor here
+* (r3_cmc model) made the whole-loop run stop at clock edges with 'timestep too small', at random
+* times; with the resistor replaced, the same runs went through (see doc/notes). The gate's
+* resistance spreads more over the corners than rppd would, which the clockgen rows bound.
+.subckt rc_delay out in vdd vss params: lr=4u cw=6u
 Xdrv drv in vdd vss sg13g2_inv_1
-Xr drv rc vss rppd w=0.5u l={rl} b=0
+* PMOS twice as wide as the NMOS, so the two halves share the swing more evenly
+XMrn drv vdd rc vss sg13_lv_nmos w=0.15u l={lr} ng=1
+XMrp drv vss rc vdd sg13_lv_pmos w=0.3u l={lr} ng=1
 Xc rc vss cap_cmim w={cw} l={cw}
 * slow-edge receiver
 * Long channels keep the crowbar current low while the RC node crosses mid-rail.
@@ -82,14 +87,17 @@ Xout out rcb vdd vss sg13g2_buf_1
 Cw1 rcb vss 1f
 .ends rc_delay
 
+* early lead, about 7 ns at tt
 .subckt early_delay out in vdd vss
-Xd out in vdd vss rc_delay rl=196u cw=5.2u
+Xd out in vdd vss rc_delay lr=2.5u cw=5.2u
 .ends early_delay
 
+* pc after p1, about 4 ns at tt
 .subckt pc_delay out in vdd vss
-Xd out in vdd vss rc_delay rl=120u cw=4u
+Xd out in vdd vss rc_delay lr=1.4u cw=4u
 .ends pc_delay
 
+* non-overlap gap, about 30 ns at tt
 .subckt gap_delay out in vdd vss
-Xd out in vdd vss rc_delay rl=559u cw=8.23u
+Xd out in vdd vss rc_delay lr=7.5u cw=8.23u
 .ends gap_delay

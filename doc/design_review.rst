@@ -60,8 +60,9 @@ Serious findings
    * - R7
      - A ``.tran`` without a maximum step takes over a million points and 17 to 42 minutes a run.
      - serious
-     - Every long ``.tran`` has an explicit maximum step of 40 ns or less; the tt dc run was timed first.
-     - the timing note in ``doc/notes/dc-run-time.md``; CI wall time.
+     - Every long ``.tran`` has an explicit maximum step of 40 ns or less; the tt dc run was timed and its CPU time,
+       accepted points and iterations recorded.
+     - the timing note in doc/notes (dc run time); the 4-minute limit is not met and is a pending row.
 
 Minor findings
 --------------
@@ -85,7 +86,9 @@ Minor findings
      - The StrongARM latch with inputs near 0.6 V at slow_cold may be slow.
      - minor
      - It must decide 1 mV within the gap.
-     - quantizer bench at every corner, row quantizer_decision.
+     - quantizer bench at every corner: rows quantizer_timing (the latch decides before p2 rises, 1 mV latch
+       inputs included) and quantizer_decisions (sign and weight cases). quantizer_decisions is a listed miss at
+       tt (see signoff/pending).
    * - m3
      - The power lines added to 15.6 uW, not 15 uW.
      - minor
