@@ -49,7 +49,9 @@ Cdout dout 0 10f
 
 .control
 set num_threads=1
-tran 0.1n 59.59375u 0 5n
+* from 0 V (uic): at slow_cold ngspice finds no operating point with the clocks at their first levels;
+* the first case is read two cycles after the start
+tran 0.1n 59.59375u 0 5n uic
 let half = 0.5 * v(vddq)[0]
 * The latch has decided when one of its buffered outputs has fallen: setb or resetb, both high in reset.
 * Timing dout instead misses every cycle in which v keeps its value, since dout has no edge then.

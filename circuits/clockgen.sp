@@ -69,9 +69,9 @@ Cw17 p1late vss 2f
 .ends clockgen
 
 * RC delay
-* The resistor is an always-on transmission gate of long-channel devices. A kit rppd resistor here
-* (r3_cmc model) made the whole-loop run stop at clock edges with 'timestep too small', at random
-* times; with the resistor replaced, the same runs went through (see doc/notes). The gate's
+* The resistor is an always-on transmission gate of long-channel devices. With kit rppd resistors
+* here, whole-loop runs stopped in the gaps with 'timestep too small'; with them replaced, three
+* such runs went through, though stops remain at other times (see doc/notes). The gate's
 * resistance spreads more over the corners than rppd would, which the clockgen rows bound.
 .subckt rc_delay out in vdd vss params: lr=4u cw=6u
 Xdrv drv in vdd vss sg13g2_inv_1
@@ -80,24 +80,26 @@ XMrn drv vdd rc vss sg13_lv_nmos w=0.15u l={lr} ng=1
 XMrp drv vss rc vdd sg13_lv_pmos w=0.3u l={lr} ng=1
 Xc rc vss cap_cmim w={cw} l={cw}
 * slow-edge receiver
-* Long channels keep the crowbar current low while the RC node crosses mid-rail.
-XMn rcb rc vss vss sg13_lv_nmos w=0.3u l=2u ng=1
-XMp rcb rc vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+* Narrow devices keep the crowbar current low while the RC node crosses mid-rail. With L = 2 um here a
+* whole-loop run stopped with 'timestep too small' while a receiver crossed; L = 0.5 um removed that
+* stop (see doc/notes).
+XMn rcb rc vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMp rcb rc vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 Xout out rcb vdd vss sg13g2_buf_1
 Cw1 rcb vss 1f
 .ends rc_delay
 
-* early lead, about 7 ns at tt
+* early lead, about 5 ns at tt
 .subckt early_delay out in vdd vss
 Xd out in vdd vss rc_delay lr=2.5u cw=5.2u
 .ends early_delay
 
-* pc after p1, about 4 ns at tt
+* pc after p1, about 2 ns at tt
 .subckt pc_delay out in vdd vss
 Xd out in vdd vss rc_delay lr=1.4u cw=4u
 .ends pc_delay
 
-* non-overlap gap, about 30 ns at tt
+* non-overlap gap, about 27 ns at tt
 .subckt gap_delay out in vdd vss
 Xd out in vdd vss rc_delay lr=7.5u cw=8.23u
 .ends gap_delay

@@ -74,8 +74,13 @@ the benches. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk d
 | settle | integrator1 and bias | `settling_us` for the largest step of u - v, `hold_slope_error_pct`, `cds_residual_ratio` |
 | ota1, ota2 | ota, cmfb, the integrator network and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
 | startup | bias with its loads | `error_pct`, the bias current error 20 us after a 10 us supply ramp |
-| clockgen | clock generator with its loads | gaps, early-phase leads and widths |
-| quantizer | quantizer with its loads | decision time for 1 mV and the sign of each input |
+| clockgen | clock generator with its loads | `gap_ns`, `early_ns`, `pc_after_p1_ns`, `pc_after_p2_ns`, phase widths, edges and `idd_ua` |
+| quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns` and `idd_ua` |
+
+The locked rows of the specification hold the dc, ota, settle and startup figures. The project adds its own rows:
+hold_slope and cds_residual (the holding CDS at work on transistors), dc_start, and the clock generator and quantizer
+rows. `benches/measure.py` computes the settle, stability and bitstream figures from what the decks write, and
+`tests/test_measure.py` tests it on signals with known answers and on a linear OTA macromodel.
 
 The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a note in
 `doc/notes/`.

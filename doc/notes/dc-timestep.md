@@ -1,34 +1,41 @@
-# The whole-loop run stopped with 'timestep too small'
+# The whole-loop run stops with 'timestep too small'
 
 ## What was seen
 
-The dc bench stopped at a clock edge with 'Timestep too small', at tt on the schematic, at times
-that moved with every change of options: 43 us and 90 us with gear at reltol 1e-4, 50.8 us and
-103.6 us with trapezoidal steps at reltol 1e-3, and anywhere from 0.8 us to 701 us in the other
-settings tried. The node named in the message was nearly always vrefp, sometimes vrefn, vcm or
-clk. A given deck stopped at the same time on every run, and raising itl4 to 100 did not move it.
+Most runs of the dc bench stop before their 288 cycles with 'Timestep too small', on the
+schematic at tt. Every stop seen (more than thirty, over the settings below) fell within 40 ns
+after a clock edge, in the non-overlap gap, mostly the gap from p1 to p2. A given netlist with
+given options stops at the same time on every run; any change to either moves the stop. The
+node that the message names (vrefp, vrefn, vcm, clk, ib1) is only the first node that the
+convergence test looks at: with `set ngdebug`, ngspice reported 'non-convergence, node vrefp is
+nan', so the Newton update had become NaN as a whole. A `show all` of every device at the last
+accepted point before one stop found no NaN and no value out of range, so the NaN arises inside
+the Newton iterations of the failing point.
 
-Settings tried, each on copies of the signoff run folder, run by hand (14 cycles or all 288):
-gmin 1e-10; rshunt 1e12; abstol 1e-10; vntol 5e-5 with abstol 1e-11 and rshunt 1e11; xmu 0.3,
-0.4 and 0.45; gear with maxord 2 at reltol 1e-3 and 2e-3, and with trtol 20; KLU and Sparse
-1.3; 1 pF of pad capacitance on every bench source node; itl4 100. Each moved the stop or
-removed it in one run, and none removed it in every run.
+With the deck as it stands (trapezoidal steps, reltol 1e-3, KLU, rshunt 1e12, 40 ns maximum
+step), the run for +0.25 FS at tt runs through, and the run for -0.25 FS stops at 896.5 us, in
+cycle 230 of 288.
 
-## Cause
+## Tried, each on copies of the signoff run folder, run by hand
 
-A dump of all nodes at the last accepted point showed every node in its range and the clock
-generator's early delay in mid-transition: its rppd resistor charging the delay capacitor.
-With the rppd resistors of the three RC delays replaced by ideal resistors of the same value, the
-three decks that had stopped (at 9.8 us, 23.4 us and 50.8 us) all ran through. The kit's rppd
-model (r3_cmc, with its end and thermal nodes) is the part that Newton's method could not
-solve at those points; the node that the message names is only where the update was largest.
+- Options: gmin 1e-10; rshunt 1e12, 1e10 and 1e9; abstol 1e-10; vntol 5e-5 with abstol 1e-11
+  and rshunt 1e11; xmu 0.3, 0.4 and 0.45; trtol 1 and 3; itl4 100; reltol 3e-4 and 5e-4;
+  cshunt 1e-16; gear with maxord 2 at reltol 1e-3 and 2e-3; KLU and Sparse 1.3. Each moved the
+  stop or removed it in one run; none removed it in both tt runs.
+- Bench: 1 pF of pad capacitance on every source node. The stops moved.
+- The clock generator's RC delays first used rppd resistors and receivers with L = 2 um. In dumps
+  of all nodes at the last accepted point, a delay receiver was mid-transition at most stops.
+  Ideal resistors in place of rppd, and then receivers with L = 0.5 um, each removed the stop of
+  the deck they were tried on (three decks for the resistors, one for the receivers), and the
+  delays now use long-channel transmission gates and L = 0.5 um receivers. Stops remained at
+  other times, so neither was the whole cause.
+- Ideal resistors in place of the bias block's rppd: the runs still stopped.
+- The same clock generator alone, with the dc deck's options, ran 100 cycles without a stop.
 
-## Fix
+## State
 
-The delay resistors in circuits/clockgen.sp are always-on transmission gates of long-channel
-devices (0.15 um NMOS, 0.3 um PMOS, L = 2.5, 7.5 and 1.4 um), sized by the clockgen bench at tt
-to the old delays: gap 29.6 to 33.7 ns for L = 7 to 8 um, early lead about 7 ns, pc 4 ns after p1.
-The bias block keeps its rppd resistors, which carry DC only.
+The cause is not found. The rows that the dc and dc_start benches judge stay open in
+signoff/pending with what each run gave; a stopped run gives no figure.
 
 ## Also found
 
