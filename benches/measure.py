@@ -173,13 +173,20 @@ def return_ratio(voltage_run, current_run, injected):
 
 
 def phase_margin(frequency, loop):
-    """Phase margin and crossover of a negative-feedback loop gain, worst over every unity crossing."""
+    """Phase margin and crossover of a negative-feedback loop gain, worst over every crossing of unity
+    from above.
+
+    At the hot corners the leakage of the switches at the summing nodes can outweigh the feedback
+    capacitors at the lowest frequencies, so the loop gain may start under unity and rise above it.
+    Such a rising crossing bounds no margin; the sign of the feedback is read where the gain peaks."""
     magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so it never crosses unity")
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError(f"the loop gain is at most {magnitude[peak]:.3g} (at {frequency[peak]:.3g} Hz), so it never crosses unity")
     phase = np.unwrap(np.angle(loop))
-    if abs(phase[0]) > np.pi / 2:
-        raise MeasureError(f"the loop gain has a phase of {np.degrees(phase[0]):.0f} deg at {frequency[0]:.3g} Hz, so the feedback is positive")
+    phase = phase - 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
+    if abs(phase[peak]) > np.pi / 2:
+        raise MeasureError(f"the loop gain has a phase of {np.degrees(phase[peak]):.0f} deg at its peak ({frequency[peak]:.3g} Hz), so the feedback is positive")
     falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if not len(falling):
         raise MeasureError(f"the loop gain stays above unity up to {frequency[-1]:.3g} Hz")

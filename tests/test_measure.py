@@ -270,6 +270,22 @@ class StabilityTest(unittest.TestCase):
                 figures = measure.stability(folder)
             self.assertAlmostEqual(figures["phase_margin_deg"], low, delta=1.0)
 
+    def test_leak_below_the_band_leaves_the_margin(self):
+        # A leak at the summing node turns the loop gain down below 1 kHz, under unity at 10 Hz
+        s = 2j * np.pi * self.frequency
+        leak = s / (s + 2 * np.pi * 1e3)
+        loop = known_loop(self.frequency, **self.first) * leak
+        self.assertLess(abs(loop[0]), 1)
+        plain = measure.phase_margin(self.frequency, known_loop(self.frequency, **self.first))
+        leaky = measure.phase_margin(self.frequency, loop)
+        self.assertAlmostEqual(leaky[0], plain[0], delta=1.0)
+        self.assertAlmostEqual(leaky[1], plain[1], delta=0.05 * plain[1])
+
+    def test_loop_under_unity_everywhere_fails(self):
+        loop = known_loop(self.frequency, **self.first) * 1e-3
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.frequency, loop)
+
     def test_positive_feedback_is_refused(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write_phases(folder, [dict(self.first, beta=-0.3), self.second])
