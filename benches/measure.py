@@ -21,8 +21,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: a time column before every vector."""
+def read_table(path, columns):
+    """The numbers of an ngspice wrdata file, checked for its column count and for values that are not numbers."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -30,10 +30,16 @@ def read_wrdata(path, names):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable ({error})")
-    if table.shape[1] != 2 * len(names) or len(table) < 10:
-        raise MeasureError(f"{path}: {table.shape[1]} columns and {len(table)} rows, expected {2 * len(names)} columns")
+    if table.shape[1] != columns or len(table) < 10:
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {len(table)} rows, expected {columns} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: values that are not numbers")
+    return table
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: a time column before every vector."""
+    table = read_table(path, 2 * len(names))
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
@@ -135,17 +141,7 @@ def settle(time, waves, walk=slice(1, -1)):
 def read_ac(path, names):
     """Complex vectors of an ngspice wrdata file of an AC run written with wr_singlescale:
     the frequency, then the real and imaginary parts of each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})")
-    if table.shape[1] != 1 + 2 * len(names) or len(table) < 10:
-        raise MeasureError(f"{path}: {table.shape[1]} columns and {len(table)} rows, expected {1 + 2 * len(names)} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: values that are not numbers")
+    table = read_table(path, 1 + 2 * len(names))
     frequency = table[:, 0]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency does not increase")
