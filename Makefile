@@ -10,9 +10,9 @@ PYTHON ?= python3
 
 all: gmid
 
-# Main job: the modulator at tt for a DC input
+# Main job: the modulator at tt for DC inputs of +-0.25 FS, without the mismatch samples
 run:
-	signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) dc --corner tt --samples 0
 
 # What CI runs
 test: gmid unit signoff

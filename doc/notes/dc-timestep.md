@@ -32,6 +32,15 @@ cycle 230 of 288.
 - Ideal resistors in place of the bias block's rppd: the runs still stopped.
 - The same clock generator alone, with the dc deck's options, ran 100 cycles without a stop.
 
+- Two stops were looked at point by point, on copies of CI's run folders (fast_hot, -0.25 FS, at
+  1.96 us; the same with a Schmitt-trigger receiver, at 1.99 us). At the last accepted point one
+  of the delay receivers was in mid-transition, and in the second case the StrongARM latch was
+  also still regenerating from equal inputs in the first cycle. A slow pass through a stage of
+  high gain is common to every stop looked at. The kit's PSP 103 Verilog-A source calls no
+  $limit (searched with grep), so ngspice limits none of its Newton steps, which may let one
+  step from such a state reach voltages at which the model gives NaN. This is a reading of what
+  was seen, not a proof. A Schmitt-trigger receiver made the stops come earlier and was not kept.
+
 ## State
 
 The cause is not found. The rows that the dc and dc_start benches judge stay open in
