@@ -20,10 +20,40 @@ input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads), unless it says otherwise.
-None comes from an extracted layout yet, and the model is not built yet.
+Every figure below comes from the schematic (transistor level with estimated wire loads). None comes from an
+extracted layout yet, and the model is not built yet.
 
-RESULTS_TABLE
+Figures from CI's `signoff run signoff/suwara.toml` on a clean clone of this tree, 2026-12-23, all on the schematic:
+the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, bitstream mean error at tt | at most 0.03 FS | 0.00036 FS at +0.25 FS; the -0.25 FS run stops at 896.5 us | tt | open |
+| dc, bitstream mean error | at most 0.03 FS | 0.00036 FS (tt) and 0.00016 FS (fast_hot) at +0.25 FS; the other six runs stop | all corners | open |
+| dc_mismatch | at most 0.03 FS | 0.0078 FS in the two samples that run through (-0.25 FS, samples 3 and 4); six runs stop | tt, 4 samples | open |
+| power | at most 25 uW | 18.4 uW at +0.25 FS; the -0.25 FS run stops | tt | open |
+| ota1_gain | at least 35 dB | 48.0 dB | slow_hot | met |
+| ota1_pm | at least 60 deg | 89.6 deg, the smaller of the p1 and p2 networks | fast_hot | met |
+| ota1_cm_pm | at least 45 deg | 88.9 deg | fast_hot | met |
+| ota2_pm | at least 60 deg | 87.1 deg | fast_hot | met |
+| ota2_cm_pm | at least 45 deg | 83.2 deg | fast_hot | met |
+| settle | at most 1.6 us | 1.27 us | slow_cold | met |
+| startup, startup_mismatch | at most 5 % | 0 % at the printed precision, every corner and all 8 samples | all | met |
+| hold_slope (project row) | at most 1 % | 0.40 % | slow_hot | met |
+| cds_residual (project row) | at most 0.2 | 0.161 | fast_hot | met |
+| dc_start (project row) | at most 0.03 FS | 0.00036 FS from N at 0 V, +0.25 FS; the other three runs stop | tt | open |
+| clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | 22.0 ns, 3.84 ns | fast_hot | met |
+| clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | 1.78 ns, 0.15 ns | fast_hot | met |
+| clock_current (project row) | at most 1 uA | 0.88 uA | tt | met |
+| quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | 0 wrong, 18.3 ns | fast_hot | met |
+| quantizer_current (project row) | at most 0.5 uA | 0.047 uA | tt | met |
+| sndr, agreement, decimator and flow rows | | not built yet | | open |
+
+"Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure;
+doc/notes (the whole-loop run stops) has what was seen and tried. The tt dc run takes 979 s of CPU, against the
+4 minutes that the design review asks for (doc/notes, run time of the whole-loop dc run). The planted start-up fault
+(tests/faults/bias_startup.patch) is caught: the faults check passed in the same run. The verdict of that run is
+SIGNOFF OPEN.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 

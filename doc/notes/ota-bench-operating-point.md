@@ -32,3 +32,10 @@
    never exceeds unity, and reads the sign of the feedback where the loop gain peaks. Two tests
    cover it: a loop with a leak below 1 kHz keeps the margin of the same loop without it, and a
    loop under unity everywhere fails.
+
+## Still seen
+
+CI's run of 2026-12-23 notes that the settle and clockgen benches, which take an operating point
+before their transients, reach it only through ngspice's transient fallback. Both measure after
+the clocks have run (settle from its fifth p2 phase on, clockgen in its second cycle), so the
+first state matters little there, but it is not a converged operating point.
