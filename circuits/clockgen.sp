@@ -39,7 +39,7 @@ Xp1b p1b q1 vdd vss sg13g2_inv_4
 Xp2b p2b q2 vdd vss sg13g2_inv_4
 
 * comparator clock
-* pc rises about 3 ns after p1 has fallen at the load, so the adder switches are fully off when the latch
+* pc rises about 2 ns after p1 has fallen at the load, so the adder switches are fully off when the latch
 * kicks back into the adder. It falls as p2 rises, once the SR latch holds v, and stays low while clk is
 * high (the gap after p2 and all of p1). The latch thus resets while the adder's top plates are still
 * tied to vcm in p2. Reset at the end of p2, as first drawn, kicked the top plates just as they were
