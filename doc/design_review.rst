@@ -26,8 +26,8 @@ Serious findings
        input gates open.
      - settle bench: ``hold_slope_error_pct`` (held p1 output against the p2 output, at most 1%) and
        ``cds_residual_ratio`` (residual at X against the OTA's own input error, at most 0.2), rows hold_slope and
-       cds_residual at every corner; dc_start bench: the dc row with N forced to 0 V and to vdd at the start
-       (open: most of its runs stop, see signoff/pending).
+       cds_residual at every corner; the dc runs, which start with N at 0 V, and the dc_start bench, which
+       starts with N at vdd (open: its runs stop, see signoff/pending).
    * - R2
      - Settling budgeted with a feedback factor of 0.3 into 2 pF at nominal current only; at 0.7 times the current
        with slow_cold passives the first integrator needs 1.7 to 2.2 us.

@@ -41,7 +41,7 @@ the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unles
 | startup, startup_mismatch | at most 5 % | 0 % at the printed precision, every corner and all 8 samples | all | met |
 | hold_slope (project row) | at most 1 % | 0.40 % | slow_hot | met |
 | cds_residual (project row) | at most 0.2 | 0.161 | fast_hot | met |
-| dc_start (project row) | at most 0.03 FS | 0.00036 FS from N at 0 V, +0.25 FS; the other three runs stop | tt | open |
+| dc_start (project row) | at most 0.03 FS | both runs from N at vdd stop (46.9 us and 371.1 us); N at 0 V is the dc runs' own start | tt | open |
 | clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | 22.0 ns, 3.84 ns | fast_hot | met |
 | clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | 1.78 ns, 0.15 ns | fast_hot | met |
 | clock_current (project row) | at most 1 uA | 0.88 uA | tt | met |
