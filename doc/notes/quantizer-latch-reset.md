@@ -8,7 +8,8 @@ cases and three of the six weight cases. The bench had reported them as right, f
 the bench itself:
 
 - ngspice's control language reads `>` and `<` in `let a = b > c` as output redirection, so each
-  check held the dout voltage and not a comparison. The bench now uses `gt` and `lt`.
+  check held the dout voltage and not a comparison. The bench now uses `gt` and `lt`, and the
+  startup bench's test for a core that never started uses `lt` too.
 - The decision time and the time left before p2 were timed on dout, which has no edge in a
   cycle where v keeps its value. They are now timed on the latch's buffered outputs.
 
