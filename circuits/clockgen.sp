@@ -7,20 +7,13 @@ Xclkb clkb clk vdd vss sg13g2_inv_1
 Xclki clki clkb vdd vss sg13g2_inv_1
 
 * cross-coupled phase gates
-* Each phase starts only after the late copy of the other phase has fallen and passed the gap delay.
+* Each early phase starts only after the gap tap of the other phase has fallen.
 Xa1 a1 clkb g2 vdd vss sg13g2_nor2_1
 Xa2 a2 clki g1 vdd vss sg13g2_nor2_1
 
-* late phases
-* The late phase rises with the early one and falls one early delay after it.
-Xe1 e1 a1 vdd vss early_delay
-Xe2 e2 a2 vdd vss early_delay
-Xo1 q1 a1 e1 vdd vss sg13g2_or2_1
-Xo2 q2 a2 e2 vdd vss sg13g2_or2_1
-
-* non-overlap delays
-Xg1 g1 q1 vdd vss gap_delay
-Xg2 g2 q2 vdd vss gap_delay
+* delay lines: late phase, comparator tap and gap tap
+Xl1 a1 q1 c1 g1 vdd vss phase_delay
+Xl2 a2 q2 c2 g2 vdd vss phase_delay
 
 * early phase drivers, about 0.1 pF each
 Xa1b a1b a1 vdd vss sg13g2_inv_1
@@ -30,7 +23,7 @@ Xp2e p2e a2b vdd vss sg13g2_inv_2
 Xp1eb p1eb a1 vdd vss sg13g2_inv_2
 Xp2eb p2eb a2 vdd vss sg13g2_inv_2
 
-* phase drivers, about 0.3 pF each
+* late phase drivers, about 0.3 pF each
 Xq1b q1b q1 vdd vss sg13g2_inv_1
 Xq2b q2b q2 vdd vss sg13g2_inv_1
 Xp1 p1 q1b vdd vss sg13g2_inv_4
@@ -39,14 +32,10 @@ Xp1b p1b q1 vdd vss sg13g2_inv_4
 Xp2b p2b q2 vdd vss sg13g2_inv_4
 
 * comparator clock
-* pc rises about 2 ns after p1 has fallen at the load, so the adder switches are fully off when the latch
-* kicks back into the adder. It falls as p2 rises, once the SR latch holds v, and stays low while clk is
-* high (the gap after p2 and all of p1). The latch thus resets while the adder's top plates are still
-* tied to vcm in p2. Reset at the end of p2, as first drawn, kicked the top plates just as they were
-* left floating, by an amount that followed the last decision (see doc/notes).
-Xpcd p1late p1 vdd vss pc_delay
-Xpcn pcn p1late p2 clki vdd vss sg13g2_or3_1
-Xpc pc pcn vdd vss sg13g2_inv_2
+* pc rises one slow stage after p1 has fallen, so the adder switches are off before the latch
+* kicks back. It falls as p2 rises at the load, once the SR latch holds v, and stays low while clk
+* is high. The latch thus resets while the adder's top plates are still tied to vcm in p2.
+Xpc pc c1 p2 clki vdd vss sg13g2_nor3_1
 
 * estimated wire loads
 Cw1 a1 vss 2f
@@ -65,41 +54,56 @@ Cw13 p2e vss 5f
 Cw14 p2eb vss 5f
 Cw15 pc vss 5f
 Cw16 clk vss 2f
-Cw17 p1late vss 2f
+Cw17 c1 vss 2f
+Cw18 c2 vss 2f
 .ends clockgen
 
-* RC delay
-* The resistor is an always-on transmission gate of long-channel devices. With kit rppd resistors
-* here, whole-loop runs stopped in the gaps with 'timestep too small'; with them replaced, three
-* such runs went through, though stops remain at other times (see doc/notes). The gate's
-* resistance spreads more over the corners than rppd would, which the clockgen rows bound.
-.subckt rc_delay out in vdd vss params: lr=4u cw=6u
-Xdrv drv in vdd vss sg13g2_inv_1
-* PMOS twice as wide as the NMOS, so the two halves share the swing more evenly
-XMrn drv vdd rc vss sg13_lv_nmos w=0.15u l={lr} ng=1
-XMrp drv vss rc vdd sg13_lv_pmos w=0.3u l={lr} ng=1
-Xc rc vss cap_cmim w={cw} l={cw}
-* slow-edge receiver
-* Narrow devices keep the crowbar current low while the RC node crosses mid-rail. With L = 2 um here a
-* whole-loop run stopped with 'timestep too small' while a receiver crossed; L = 0.5 um removed that
-* stop (see doc/notes).
-XMn rcb rc vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-XMp rcb rc vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-Xout out rcb vdd vss sg13g2_buf_1
-Cw1 rcb vss 1f
-.ends rc_delay
+* Delay line of one phase
+* Each node is driven by a stage no faster than the stage it drives, so no fast, high-gain stage
+* waits on a slow ramp. An RC node into a fast receiver stopped the whole-loop runs in the Newton
+* iterations of its crossing (see doc/notes).
+.subckt phase_delay in late comp gap vdd vss
 
-* early lead, about 5 ns at tt
-.subckt early_delay out in vdd vss
-Xd out in vdd vss rc_delay lr=2.5u cw=5.2u
-.ends early_delay
+* early lead, two slow stages
+Xs1 n1 in vdd vss slow_inverter
+Xs2 n2 n1 vdd vss slow_inverter
+Xm1 n2b n2 vdd vss mid_inverter
+Xo1 late n2b vdd vss sg13g2_inv_1
 
-* pc after p1, about 2 ns at tt
-.subckt pc_delay out in vdd vss
-Xd out in vdd vss rc_delay lr=1.4u cw=4u
-.ends pc_delay
+* comparator tap, one slow stage after the late phase
+Xs3 n3 late vdd vss slow_inverter
+Xm2 comp n3 vdd vss mid_inverter
 
-* non-overlap gap, about 27 ns at tt
-.subckt gap_delay out in vdd vss
-Xd out in vdd vss rc_delay lr=7.5u cw=8.23u
-.ends gap_delay
+* gap tap, four slow stages after the late phase
+* The latch must decide within the gap: about 6 ns for 1 mV at slow_cold, after pc has risen.
+Xs4 n4 n3 vdd vss slow_inverter
+Xs5 n5 n4 vdd vss slow_inverter
+Xs6 n6 n5 vdd vss slow_inverter
+Xm3 n6b n6 vdd vss mid_inverter
+Xo2 gap n6b vdd vss sg13g2_inv_1
+
+* estimated wire loads
+Cw1 n1 vss 1f
+Cw2 n2 vss 1f
+Cw3 n3 vss 1f
+Cw4 n4 vss 1f
+Cw5 n5 vss 1f
+Cw6 n6 vss 1f
+Cw7 n2b vss 1f
+Cw8 n6b vss 1f
+Cw9 comp vss 1f
+.ends phase_delay
+
+* delay stage, about 1.5 ns at tt into its twin
+* L = 2 um sets the delay with gate capacitance alone. PMOS three times wider balances the edges.
+.subckt slow_inverter out in vdd vss
+XMn out in vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMp out in vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
+.ends slow_inverter
+
+* taper stage between a slow stage and a kit cell
+* L = 0.5 um: its edges are a few times faster than its input and a few times slower than a kit cell's.
+.subckt mid_inverter out in vdd vss
+XMn out in vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMp out in vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1
+.ends mid_inverter

@@ -1,8 +1,9 @@
 # Bias start-up without its start-up circuit
 
 The start-up circuit pulls ng and the cascode gate gc up through xps and xpsc while the node k is low.
-Once the core runs, xpk charges k to vdd and both injectors turn off. At tt, slow_hot and
-fast_hot, where the core also starts without them, the bias supply current is the same within about 1 nA either way.
+A copy of the core current pulls k up and a weak sink pulls it down, so the injectors turn off once
+the core runs and turn on again whenever its current falls near zero. At tt, slow_hot and fast_hot,
+where the core also starts without them, ib1 is the same either way to four digits.
 
 ## What was seen
 
@@ -13,10 +14,13 @@ large enough. Leakage in long-channel NMOS of this kit is in the nA range at tt 
 
 | Corner | ib1 30 us after the start (uA) | ib1 at 200 us (uA) | Result without the start-up circuit |
 |---|---|---|---|
-| tt | 0.75 | 0.96 | 22% error, fails |
-| slow_cold | 0.00003 | 0.00001 | never starts, fails |
-| slow_hot | 1.02 | 1.02 | starts from leakage, passes |
-| fast_hot | 1.29 | 1.29 | starts during the ramp, passes |
+| tt | 0.034 | 0.964 | 96% error, fails |
+| slow_cold | 0.00002 | 0.00001 | never starts, fails |
+| slow_hot | 1.019 | 1.019 | starts from leakage, passes |
+| fast_hot | 1.288 | 1.288 | starts during the ramp, passes |
+
+These figures come from `signoff sim signoff/suwara.toml startup --corner tt,slow_cold,slow_hot,fast_hot --samples 0 -j 3`
+on a copy of the tree with xps and xpsc deleted.
 
 ## Consequence
 
