@@ -176,3 +176,62 @@ A second reading of the plan found three more cases. None was simulated at the t
      - integrator1 is to be drawn as one cell that places and routes the three leaves, with DRC, LVS and extraction on
        that cell, and its netlist used in the settle, ota1 and dc benches.
      - layout (pending).
+
+Review of the first landing
+---------------------------
+
+The first landing, the whole modulator on the schematic, was read in the same way, and its dc runs were repeated on
+copies of the run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Six of eight dc runs and six of eight mismatch runs stopped with 'timestep too small'. With ideal phases in
+       place of the clock generator the runs went through, and the clock generator alone with its loads stopped at
+       slow_hot after 562 cycles. The first NaN came at the RC nodes of its gap delay.
+     - serious
+     - The clock generator's delays are chains of inverters in which no stage waits on a slower ramp, with no RC
+       node (doc/notes, clock generator delays). Stops remain in about half the whole-loop runs, now first seen in
+       the latch and the clock input buffer (doc/notes, whole-loop stops after the clock generator redesign).
+     - row clock_cycles (the clock generator alone, 1000 cycles at every corner); the dc, dc_mismatch and dc_start
+       runs in CI, whose stops are pending.
+   * - L2
+     - The CPU went to copies of devices: 334 PSP instances, 108 of them in the clock generator and 53 in the bias
+       block, and 979 s of CPU for the tt dc run.
+     - serious
+     - Parallel units of the bias block are one instance of the summed width and its series rppd units one
+       resistor, with the unit count in the comment. The clock generator has 86 instances. The loop has 275.
+     - the CPU of each whole-loop run in doc/notes (dc run time), and the ota1, ota2, settle and startup figures
+       before and after (doc/notes, bias with merged units).
+   * - L3
+     - The start-up was a one-shot. After a supply dip to 0.3 V the core could rest at zero current.
+     - serious
+     - A weak, always-on sink pulls the start-up node down whenever the core current is near zero, and a copy of the
+       core current pulls it up. The worked case did not fail in simulation with the old start-up either, since its
+       node followed the supply down through the pull-up device (doc/notes, bias with merged units).
+     - row startup_dip at every corner; the planted start-up fault still fails the startup row.
+   * - L4
+     - A flat extracted integrator1 joins the nets at which the ota1 bench breaks its loops.
+     - serious
+     - integrator1 is to bring the OTA outputs and cmc out as pins of their own, or the bench splits them in a copy of
+       the extracted netlist.
+     - layout (pending).
+   * - l1
+     - The tests of the bitstream measurement pass when it reads the wrong edge of p2, because the test holds dout for
+       the whole cycle.
+     - minor
+     - A test whose latch decides 1 ns before p2 rises, with a bit pattern whose mean changes when the previous
+       cycle's bit is read. The test also shows that a read before p2 rises gives the other mean.
+     - unit test of the bitstream measurement (late decision).
+   * - l2
+     - The tests pass when the best of several unity crossings is taken for the worst.
+     - minor
+     - A loop gain that falls through unity twice, with margins of about 31 and 58 deg in both orders.
+     - unit test of the phase margin (two crossings).

@@ -54,13 +54,13 @@ def integrator_waves(targets, tau, slope=1.0, offset=0.0, xres=1e-5, nres=1e-4):
     return time, [x1, residual, error, p1e, p2, p2e]
 
 
-def bitstream_waves(bits, vin, vref=0.5, early_value=None):
-    """dout changes just after p1 falls and holds through p2; the first cycles may differ."""
+def bitstream_waves(bits, vin, vref=0.5, early_value=None, decision=0.0):
+    """dout changes decision after p1 falls and holds through p2; the first cycles may differ."""
     time = np.arange(0, len(bits) * PERIOD, 20 * STEP)
     p2 = square(time, PERIOD / 2 + GAP, PERIOD - GAP)
     dout = np.zeros_like(time)
     for cycle, bit in enumerate(bits):
-        start = cycle * PERIOD + PERIOD / 2
+        start = cycle * PERIOD + PERIOD / 2 + decision
         dout[(time >= start) & (time < start + PERIOD)] = VDD * bit
     return time, [dout, p2, np.full_like(time, vin), np.full_like(time, vref)]
 
@@ -125,6 +125,19 @@ class BitstreamTest(unittest.TestCase):
         self.assertAlmostEqual(figures["bit_mean"], 0.25, places=9)
         self.assertAlmostEqual(figures["input_fs"], 0.25, places=9)
         self.assertAlmostEqual(figures["error_fs"], 0.0, places=9)
+
+    def test_late_decision_is_read_on_the_falling_edge(self):
+        # The latch decides 1 ns before p2 rises, as at a slow corner, so only a read near the end
+        # of p2 sees this cycle's bit. A read before p2 rises would see the previous cycle's.
+        bits = [0] * 32 + [1] * 256
+        time, columns = bitstream_waves(bits, vin=0.25, vref=0.5, decision=GAP - 1e-9)
+        figures = self.run_bitstream(time, columns)
+        self.assertAlmostEqual(figures["bit_mean"], 1.0, places=9)
+
+        # Check that the case tells the edges apart
+        p2_rise = measure.crossings(time, columns[1], VDD / 2, True)[32:288]
+        early = measure.at(time, columns[0], p2_rise - 2e-9) > VDD / 2
+        self.assertAlmostEqual(np.mean(np.where(early, 1.0, -1.0)), 254 / 256, places=9)
 
     def test_sign_of_the_input(self):
         bits = [1] * 32 + [1, 1, 0, 1, 0, 1, 1, 0] * 32
@@ -280,6 +293,19 @@ class StabilityTest(unittest.TestCase):
         leaky = measure.phase_margin(self.frequency, loop)
         self.assertAlmostEqual(leaky[0], plain[0], delta=1.0)
         self.assertAlmostEqual(leaky[1], plain[1], delta=0.05 * plain[1])
+
+    def test_worst_of_two_crossings_in_both_orders(self):
+        # The gain falls through unity, dips, rises to 2 and falls through unity again
+        frequency = self.frequency
+        corners = np.log10([frequency[0], 1e5, 2e5, 4e5, 8e5, frequency[-1]])
+        levels = np.log10([100, 1.5, 0.5, 2.0, 0.5, 1e-3])
+        magnitude = 10 ** np.interp(np.log10(frequency), corners, levels)
+        for first, second in ((-120.0, -150.0), (-150.0, -120.0)):
+            phase = np.interp(np.log10(frequency), np.log10([frequency[0], 1.2e5, 6e5, frequency[-1]]),
+                              [0.0, first, second, second])
+            loop = magnitude * np.exp(1j * np.radians(phase))
+            margin, _ = measure.phase_margin(frequency, loop)
+            self.assertAlmostEqual(margin, 30.0, delta=2.0)
 
     def test_loop_under_unity_everywhere_fails(self):
         loop = known_loop(self.frequency, **self.first) * 1e-3
