@@ -23,35 +23,40 @@ input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 
 Every figure below comes from the schematic (transistor level with estimated wire loads). None comes from an
 extracted layout yet, and the model is not built yet.
 
-Figures from CI's `signoff run signoff/suwara.toml` on a clean clone of this tree, 2026-12-23, all on the schematic:
-the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise.
+Figures from `bash .ci/run` on a clean clone of this tree beside the locked limits, 2026-12-23, which ran
+`signoff run signoff/suwara.toml` whole, all on the schematic: the worst over the four locked corners (tt, slow_cold,
+slow_hot, fast_hot) unless the row says otherwise.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, bitstream mean error at tt | at most 0.03 FS | 0.00036 FS at +0.25 FS; the -0.25 FS run stops at 896.5 us | tt | open |
-| dc, bitstream mean error | at most 0.03 FS | 0.00036 FS (tt) and 0.00016 FS (fast_hot) at +0.25 FS; the other six runs stop | all corners | open |
-| dc_mismatch | at most 0.03 FS | 0.0078 FS in the two samples that run through (-0.25 FS, samples 3 and 4); six runs stop | tt, 4 samples | open |
-| power | at most 25 uW | 18.4 uW at +0.25 FS; the -0.25 FS run stops | tt | open |
+| function_tt, bitstream mean error at tt | at most 0.03 FS | 0.0079 FS (0.0077 FS at +0.25 FS) | tt | met |
+| dc, bitstream mean error | at most 0.03 FS | 0.0079 FS in the four runs that go through (tt both, slow_hot and fast_hot at -0.25 FS); four runs stop | all corners | open |
+| dc_mismatch | at most 0.03 FS | 0.0231 FS in the four samples that go through; four runs stop | tt, 4 samples | open |
+| power | at most 25 uW | 17.64 uW | tt | met |
 | ota1_gain | at least 35 dB | 48.0 dB | slow_hot | met |
 | ota1_pm | at least 60 deg | 89.6 deg, the smaller of the p1 and p2 networks | fast_hot | met |
 | ota1_cm_pm | at least 45 deg | 88.9 deg | fast_hot | met |
 | ota2_pm | at least 60 deg | 87.1 deg | fast_hot | met |
 | ota2_cm_pm | at least 45 deg | 83.2 deg | fast_hot | met |
 | settle | at most 1.6 us | 1.27 us | slow_cold | met |
-| startup, startup_mismatch | at most 5 % | 0 % at the printed precision, every corner and all 8 samples | all | met |
+| startup, startup_mismatch | at most 5 % | 0.00003 % | all corners, 8 samples at tt | met |
+| startup_dip (project row) | at most 5 % | 0.00001 % | all corners | met |
 | hold_slope (project row) | at most 1 % | 0.40 % | slow_hot | met |
 | cds_residual (project row) | at most 0.2 | 0.161 | fast_hot | met |
-| dc_start (project row) | at most 0.03 FS | both runs from N at vdd stop (46.9 us and 371.1 us); N at 0 V is the dc runs' own start | tt | open |
-| clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | 22.0 ns, 3.84 ns | fast_hot | met |
-| clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | 1.78 ns, 0.15 ns | fast_hot | met |
-| clock_current (project row) | at most 1 uA | 0.88 uA | tt | met |
-| quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | 0 wrong, 18.3 ns | fast_hot | met |
+| dc_start (project row) | at most 0.03 FS | both runs from N at vdd stop (142.6 us and 423.8 us); N at 0 V is the dc runs' own start | tt | open |
+| clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | 11.3 ns, 3.44 ns | fast_hot | met |
+| clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | 2.52 ns, 0.13 ns | fast_hot | met |
+| clock_current (project row) | at most 1 uA | 0.68 uA | tt | met |
+| clock_cycles (project row) | at least 1000 | 1000 cycles without a stop | all corners | met |
+| quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | 0 wrong, 6.81 ns | fast_hot | met |
 | quantizer_current (project row) | at most 0.5 uA | 0.047 uA | tt | met |
 | sndr, agreement, decimator and flow rows | | not built yet | | open |
 
-"Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure;
-doc/notes (the whole-loop run stops) has what was seen and tried. The tt dc run takes 979 s of CPU, against the
-4 minutes that the design review asks for (doc/notes, run time of the whole-loop dc run). The planted start-up fault
+"Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure.
+doc/notes has what was seen and tried (the whole-loop run stops, clock generator delays, whole-loop stops after the
+clock generator redesign). The tt dc run takes 689 s of CPU, against the 4 minutes that the design review asks for
+(doc/notes, run time of the whole-loop dc run), and the whole CI run took 13,443 s of CPU in 31.6 minutes, over the
+12,000 s that it must stay under (doc/notes, CPU of a CI run). The planted start-up fault
 (tests/faults/bias_startup.patch) is caught: the faults check passed in the same run. The verdict of that run is
 SIGNOFF OPEN.
 
@@ -105,11 +110,13 @@ the benches. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk d
 | ota1, ota2 | ota, cmfb, the integrator network and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
 | startup | bias with its loads | `error_pct`, the bias current error 20 us after a 10 us supply ramp |
 | clockgen | clock generator with its loads | `gap_ns`, `early_ns`, `pc_after_p1_ns`, `pc_after_p2_ns`, phase widths, edges and `idd_ua` |
+| clockgen_long | clock generator with its loads, 1000 cycles with the dc run's options | `cycles_run` |
+| startup_dip | bias with its loads | `error_pct`, the bias current error 20 us after the supply returns from a 5 us dip to 0.3 V |
 | quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns` and `idd_ua` |
 
 The locked rows of the specification hold the dc, ota, settle and startup figures. The project adds its own rows:
-hold_slope and cds_residual (the holding CDS at work on transistors), dc_start, and the clock generator and quantizer
-rows. `benches/measure.py` computes the settle, stability and bitstream figures from what the decks write, and
+hold_slope and cds_residual (the holding CDS at work on transistors), dc_start, startup_dip, and the clock generator
+and quantizer rows. `benches/measure.py` computes the settle, stability and bitstream figures from what the decks write, and
 `tests/test_measure.py` tests it on signals with known answers and on a linear OTA macromodel.
 
 The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a note in
