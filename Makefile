@@ -1,12 +1,15 @@
 # Suwara build and checks
 
 CONFIG := signoff/suwara.toml
-CROSSINGS := signoff/crossings.toml
+CONFIGS := signoff/suwara.toml signoff/integrator1.toml
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs
+CROSSING_BENCHES := clockgen quantizer startup ota1 ota2 settle
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all run test unit gmid bench signoff crossings clean
+.PHONY: all run test unit gmid bench layout signoff crossings clean
 
 all: gmid
 
@@ -31,8 +34,25 @@ build/gmid_tables.csv: tools/gmid.py
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
-	signoff run $(CONFIG)
+# Drawn first integrator, its devices made one at a time by KLayout
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py layout/pcell.py
+	$(PYTHON) layout/integrator1.py
+
+# Every configuration in signoff/, whole; a failure of either fails the target
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Shortest bench of each block at the crossings, outside CI; results go to doc/crossings.md
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench"; \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 5 \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+		echo "crossings: $$bench exited with $$?"; \
+	done
 
 clean:
 	rm -rf build

@@ -41,6 +41,11 @@ meas tran pc_after_p1 trig v(p1) val=$&half fall=2 targ v(pc) val=$&half rise=2
 * pc falls as p2 rises, after the latch has decided; time from p2 rising to pc falling
 meas tran p2_rise2 when v(p2)=$&half rise=2
 meas tran pc_after_p2 trig v(p2) val=$&half rise=2 targ v(pc) val=$&half fall=1 td=$&p2_rise2
+* separation of each late phase falling from the other early phase rising
+meas tran p2_fall2 when v(p2)=$&half fall=2
+meas tran p1_fall2 when v(p1)=$&half fall=2
+meas tran early_gap21 trig v(p2) val=$&half fall=2 targ v(p1e) val=$&half rise=1 td=$&p2_fall2
+meas tran early_gap12 trig v(p1) val=$&half fall=2 targ v(p2e) val=$&half rise=1 td=$&p1_fall2
 meas tran iavg avg i(vdd) from=4.90625u to=8.8125u
 
 * check the edges of the heaviest and the early loads
@@ -60,11 +65,12 @@ let pc_after_p1_ns = pc_after_p1 * 1e9
 let pc_after_p2_ns = pc_after_p2 * 1e9
 let edge_ns = 1e9 * max(max(p1_rise, p1_fall), max(p1b_rise, p1e_fall))
 let idd_ua = -iavg * 1e6
+let early_gap_ns = 1e9 * min(early_gap12, early_gap21)
 * the narrower gap and the shorter early lead, which the project's rows hold
 let gap_ns = min(gap12_ns, gap21_ns)
 let early_ns = min(early1_ns, early2_ns)
 print gap_ns early_ns
 print gap12_ns gap21_ns early1_ns early2_ns p1_width_us p2_width_us
-print pc_after_p1_ns pc_after_p2_ns edge_ns idd_ua
+print pc_after_p1_ns pc_after_p2_ns edge_ns idd_ua early_gap_ns
 .endc
 .end

@@ -3,19 +3,22 @@
 
 .param dcin=0.25 fs=0.5 tclk=3.90625u cycles=288
 
-* supply, reference and common mode: 100 Ohm sources
-vsup vdd 0 {vdd}
-vrp vrefp_s 0 {vrefp}
+* supply, reference and common mode: 100 Ohm sources, ramped up together in 1 us
+* Stepped to full supply at once from zero, every gate resolved its first state in the same few
+* Newton iterates, and one run stopped there (see doc/notes).
+.param tramp=1u
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vrp vrefp_s 0 pwl(0 0 {tramp} {vrefp})
 rrp vrefp_s vrefp 100
-vrn vrefn_s 0 {vrefn}
+vrn vrefn_s 0 pwl(0 0 {tramp} {vrefn})
 rrn vrefn_s vrefn 100
-vcms vcm_s 0 {vcm}
+vcms vcm_s 0 pwl(0 0 {tramp} {vcm})
 rcm vcm_s vcm 100
 
 * DC input and clock: 1 kOhm sources, 1 ns edges
-vip vinp_s 0 {vcm + dcin*fs/2}
+vip vinp_s 0 pwl(0 0 {tramp} {vcm + dcin*fs/2})
 rip vinp_s vinp 1k
-vin vinn_s 0 {vcm - dcin*fs/2}
+vin vinn_s 0 pwl(0 0 {tramp} {vcm - dcin*fs/2})
 rin vinn_s vinn 1k
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clk_s clk 1k
@@ -30,8 +33,9 @@ xload doutb dout vdd 0 sg13g2_inv_1
 * No operating point: ngspice finds none with the clocks at their first levels, so the run starts
 * from zero (uic) and the 32 settling cycles include the bias start-up.
 * Maximum step 40 ns, as the design review asks for every long run; the clock source's breakpoints
-* set the steps at every edge.
-.tran 2n {cycles*tclk} 0 40n uic
+* set the steps at every edge. The run ends 100 ns after the last clock edge, so that p2 falls
+* for the 288th time inside it.
+.tran 2n {cycles*tclk+100n} 0 40n uic
 .meas tran idd_avg avg i(vsup) from={32*tclk} to={cycles*tclk}
 .meas tran power_uw param='-idd_avg*vdd*1e6'
 

@@ -7,14 +7,28 @@ vdn dns 0 pulse(0 {hidn} 5.859u 1n 1n 1.922u 7.812u)
 rdp dps dp 1k
 rdn dns dn 1k
 
+.include ../circuits/integrator1.sp
+
 * Bias; the diode on ib2 stands in for the second OTA's reference
 xbias ib1 ib2 vbcm vcmi vdd 0 bias
 xmib2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
-* First integrator, opened at the OTA outputs and at cmc
-xnet vinp vinn vrefp vrefn vcm vcmi dp dn np nn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 int1_net
-xota nn np outpo outno cmco ib1 vdd 0 ota
-xcmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
+* First integrator, opened at its own pins: the OTA drives outpo, outno and senses cmco
+xint1 vinp vinn vrefp vrefn vcm vcmi vbcm ib1 dp dn outp outn outpo outno cmco cmc p1 p1b p1e p2 p2b p2e vdd 0 integrator1
+
+* Give the inner nodes the names that benches/ota_loop.inc reads and ties
+* Each 0 V source joins a top-level name to the node inside the cell, which has no port of its own.
+vnp np xint1.np 0
+vnn nn xint1.nn 0
+vbp xota.bp xint1.xota.bp 0
+vbpc xota.bpc xint1.xota.bpc 0
+vbnc xota.bnc xint1.xota.bnc 0
+vbns xota.bns xint1.xota.bns 0
+vtail xota.tail xint1.xota.tail 0
+vfoldp xota.foldp xint1.xota.foldp 0
+vfoldn xota.foldn xint1.xota.foldn 0
+vtopp xota.topp xint1.xota.topp 0
+vtopn xota.topn xint1.xota.topn 0
 
 * Next stage: second integrator's sampling network with an ideal virtual ground
 xnext outp outn vcm vcmi vcmi vcmi vcm vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 int2_net

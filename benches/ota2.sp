@@ -10,6 +10,21 @@ xnet vinp vinn vcm vcmi np nn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 in
 xota nn np outpo outno cmco ib2 vdd 0 ota
 xcmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
 
+* Estimated wire loads of the OTA and the CMFB, as in integrator2
+cwoutp outpo 0 10f
+cwoutn outno 0 10f
+cwinp nn 0 5f
+cwinn np 0 5f
+cwfoldp xota.foldp 0 3f
+cwfoldn xota.foldn 0 3f
+cwtail xota.tail 0 3f
+cwcmco cmco 0 3f
+cwcmc cmc 0 3f
+cwtp xcmfb.tp 0 2f
+cwtn xcmfb.tn 0 2f
+cwbp xcmfb.bp 0 2f
+cwbn xcmfb.bn 0 2f
+
 * Next stage: adder share of x2 (4 of 13 of 0.3 pF), sampled in p1
 xaddp addp p1 outp 0 sg13_lv_nmos w=0.6u l=1u
 xaddpp addp p1b outp vdd sg13_lv_pmos w=0.6u l=1u

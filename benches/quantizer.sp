@@ -45,7 +45,7 @@ Cdout dout 0 10f
 * reltol 1e-5: at 1e-4 the Newton tolerance on the latch nodes near 1 V is about 0.1 mV, the size of
 * the smallest latch inputs here, and two 1 mV x2 cases read wrong from that alone (see doc/notes).
 .options method=gear reltol=1e-5
-.save v(vddq) v(p1) v(p2) v(dout) v(xdut.setb) v(xdut.resetb) i(vddq)
+.save v(vddq) v(p1) v(p2) v(dout) v(xdut.set) v(xdut.reset) i(vddq)
 
 .control
 set num_threads=1
@@ -53,9 +53,9 @@ set num_threads=1
 * the first case is read two cycles after the start
 tran 0.1n 59.59375u 0 5n uic
 let half = 0.5 * v(vddq)[0]
-* The latch has decided when one of its buffered outputs has fallen: setb or resetb, both high in reset.
+* The latch has decided when one of its inverted outputs has risen: set or reset, both low in reset.
 * Timing dout instead misses every cycle in which v keeps its value, since dout has no edge then.
-let decided = v(xdut.setb) * v(xdut.resetb) / v(vddq)
+let decided = (v(vddq) - v(xdut.set)) * (v(vddq) - v(xdut.reset)) / v(vddq)
 
 * read v in the middle of each p2
 meas tran v1 find v(dout) at=7.83594u

@@ -3,7 +3,7 @@ Suwara settle: first integrator with bias, bench phases
 * walks it down in 12.5 mV steps to -162.5 mV, and v = -1 in cycle 33 gives a step of u - v of
 * 1.9 FS, above the 1.7 FS that the loop can reach, whose settling is measured. Hold tracking and
 * the residual at X are read over the walk from cycle 5, after the bias and CMFB have settled.
-.include ../circuits/integrator1.inc
+.include ../circuits/integrator1.sp
 
 .param tclk=3.90625u gap=20n early=10n
 .param u=0.9 fs=0.5
@@ -27,19 +27,15 @@ rin vinn_s vinn 1k
 vp1 p1_s 0 pulse(0 {vdd} {gap} 1n 1n {tclk/2-2*gap} {tclk})
 vp1b p1b_s 0 pulse({vdd} 0 {gap} 1n 1n {tclk/2-2*gap} {tclk})
 vp1e p1e_s 0 pulse(0 {vdd} {gap} 1n 1n {tclk/2-2*gap-early} {tclk})
-vp1eb p1eb_s 0 pulse({vdd} 0 {gap} 1n 1n {tclk/2-2*gap-early} {tclk})
 vp2 p2_s 0 pulse(0 {vdd} {tclk/2+gap} 1n 1n {tclk/2-2*gap} {tclk})
 vp2b p2b_s 0 pulse({vdd} 0 {tclk/2+gap} 1n 1n {tclk/2-2*gap} {tclk})
 vp2e p2e_s 0 pulse(0 {vdd} {tclk/2+gap} 1n 1n {tclk/2-2*gap-early} {tclk})
-vp2eb p2eb_s 0 pulse({vdd} 0 {tclk/2+gap} 1n 1n {tclk/2-2*gap-early} {tclk})
 rp1 p1_s p1 1k
 rp1b p1b_s p1b 1k
 rp1e p1e_s p1e 1k
-rp1eb p1eb_s p1eb 1k
 rp2 p2_s p2 1k
 rp2b p2b_s p2b 1k
 rp2e p2e_s p2e 1k
-rp2eb p2eb_s p2eb 1k
 
 * reference selects: dn in cycles 0 and 33, dp in cycles 1 to 32
 vdp dp_s 0 pulse(0 {vdd} {tclk+tclk/2+gap+2n} 1n 1n {tclk/2-2*gap} {tclk} 32)
@@ -49,7 +45,7 @@ rdn dn_s dn 1k
 
 * device under test
 xbias ib1 ib2 vbcm vcmi vdd 0 bias
-xint1 vinp vinn vrefp vrefn vcm vcmi vbcm ib1 dp dn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integrator1
+xint1 vinp vinn vrefp vrefn vcm vcmi vbcm ib1 dp dn x1p x1n x1p x1n cmc cmc p1 p1b p1e p2 p2b p2e vdd 0 integrator1
 
 * next stage: the second integrator's Cs2 and the adder's x1 branch
 xcl2p x1p 0 cap_cmim w=12.91u l=12.91u

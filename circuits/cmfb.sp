@@ -27,10 +27,4 @@ xs1tnp tn p1b outn vdd sg13_lv_pmos w=0.5u l=2u
 xs1bp bp p1 cmc vss sg13_lv_nmos w=0.5u l=0.5u
 xs1bn bn p1 cmc vss sg13_lv_nmos w=0.5u l=0.5u
 
-* Estimated wire loads
-cwtp tp vss 2f
-cwtn tn vss 2f
-cwbp bp vss 2f
-cwbn bn vss 2f
-cwcmc cmc vss 3f
 .ends cmfb

@@ -81,17 +81,4 @@ xshn hn p1e xn vss sg13_lv_nmos w=1u l=0.13u
 xsvp hp p2e vcmi vss sg13_lv_nmos w=1u l=0.13u
 xsvn hn p2e vcmi vss sg13_lv_nmos w=1u l=0.13u
 
-* estimated wire loads
-cwap ap vss 20f
-cwan an vss 20f
-cwsp sump vss 30f
-cwsn sumn vss 30f
-cwfp fp vss 30f
-cwfn fn vss 30f
-cwxp xp vss 15f
-cwxn xn vss 15f
-cwhp hp vss 15f
-cwhn hn vss 15f
-cwop outp vss 40f
-cwon outn vss 40f
 .ends int1_net

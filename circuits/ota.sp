@@ -44,13 +44,4 @@ xmpcn outn bpc topn vdd sg13_lv_pmos w=10u l=1u ng=2    $ 2.0 uA, gm/ID near 20 
 xmtopp topp bp vdd vdd sg13_lv_pmos w=8u l=2u ng=4      $ 2.0 uA, four units
 xmtopn topn bp vdd vdd sg13_lv_pmos w=8u l=2u ng=4      $ 2.0 uA, four units
 
-* Estimated wire loads
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwinp inp vss 5f
-cwinn inn vss 5f
-cwfoldp foldp vss 3f
-cwfoldn foldn vss 3f
-cwtail tail vss 3f
-cwcmc cmc vss 3f
 .ends ota

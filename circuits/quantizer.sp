@@ -72,7 +72,11 @@ XMrnp vcm p2b sumn vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
 * StrongARM latch, reset while pc is low
 * L = 0.5 um on the input pair puts it in moderate inversion at 0.6 V and slow_cold (gm/ID about 8).
-XMtail tail pc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* The tail is long and the tail node carries a MIM unit. With a short tail the node fell by
+* several volts in the first Newton iterate of a pc edge, the cross-coupled pair carried the
+* overshoot out to hundreds of volts, and the run ended in NaN (see doc/notes).
+XMtail tail pc vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+Xctail tail vss cap_cmim w=3.6u l=3.6u
 XMinp xp sump tail vss sg13_lv_nmos w=1u l=0.5u ng=1
 XMinn xn sumn tail vss sg13_lv_nmos w=1u l=0.5u ng=1
 XMnp outp outn xp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -81,24 +85,28 @@ XMpp outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMpn outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMrop outp pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMron outn pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrxp xp pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMrxn xn pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* xp and xn reset three times faster than the outputs. When pc fell, the loser's output rose and
+* turned on the winner's NMOS while the winner's xn was still low, the winner's output dipped
+* through the output inverter's threshold and the SR latch lost the decision at fast_hot.
+XMrxp xp pc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMrxn xn pc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* latch output buffers
-* The buffers give both latch outputs the same load in either state of v. Loaded straight by the NAND
-* gates, whose input capacitance follows the stored v, the latch favoured one decision by several mV.
-Xbp setb outp vdd vss sg13g2_buf_1
-Xbn resetb outn vdd vss sg13g2_buf_1
+* latch output inverters
+* Inverters give both latch outputs the same load in either state of v. Loaded straight by the
+* SR gates, whose input capacitance follows the stored v, the latch favoured one decision by
+* several mV.
+Xbp set outp vdd vss sg13g2_inv_1
+Xbn reset outn vdd vss sg13g2_inv_1
 
 * decision store
 * outp falls when sump is above sumn, which sets v.
-Xsrp v setb vb vdd vss sg13g2_nand2_1
-Xsrn vb resetb v vdd vss sg13g2_nand2_1
-Xdout dout v vdd vss sg13g2_buf_1
+Xsrp vb set v vdd vss sg13g2_nor2_1
+Xsrn v reset vb vdd vss sg13g2_nor2_1
+Xdout dout vb vdd vss sg13g2_inv_1
 
 * reference selects, low outside p2
-Xdp dp p2 v vdd vss sg13g2_and2_1
-Xdn dn p2 vb vdd vss sg13g2_and2_1
+Xdp dp p2b vb vdd vss sg13g2_nor2_1
+Xdn dn p2b v vdd vss sg13g2_nor2_1
 
 * estimated wire loads
 Cw1 sump vss 5f
@@ -113,6 +121,6 @@ Cw9 p2b vss 5f
 Cw10 dout vss 5f
 Cw11 dp vss 5f
 Cw12 dn vss 5f
-Cw13 setb vss 1f
-Cw14 resetb vss 1f
+Cw13 set vss 1f
+Cw14 reset vss 1f
 .ends quantizer

@@ -97,8 +97,10 @@ signoff/suwara.toml` whole. CI runs `.ci/run`, which installs what is missing an
 | clockgen | circuits/clockgen.sp | non-overlapping two-phase clock with early phases and the comparator clock |
 | bias | circuits/bias.sp | weak-inversion beta multiplier on rppd with start-up, mirrors, vbcm and vcmi |
 
-The levels above, `circuits/integrator1.inc`, `circuits/integrator2.inc` and `circuits/modulator.inc`, are read by
-the benches. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk dout vdd vss. dout is high for v = +1.
+The levels above, `circuits/integrator2.inc` and `circuits/modulator.inc`, are read by the benches. The first
+integrator is a drawn cell of its own, `circuits/integrator1.sp`, whose layout `make layout` builds
+(layout/integrator1.py); its OTA outputs and cmc have pins of their own, which the level above straps to the
+network's. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk dout vdd vss. dout is high for v = +1.
 
 ## Benches
 
@@ -107,7 +109,7 @@ the benches. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk d
 | dc | modulator | `error_fs`, the absolute difference of the bitstream mean over 256 cycles after 32 and the input; `power_uw` |
 | dc_start | modulator | `error_fs` with both OTA inputs of the first integrator forced to 0 V or to vdd at the start |
 | settle | integrator1 and bias | `settling_us` for the largest step of u - v, `hold_slope_error_pct`, `cds_residual_ratio` |
-| ota1, ota2 | ota, cmfb, the integrator network and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
+| ota1, ota2 | integrator1 (ota1), or ota, cmfb and int2_net (ota2), and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
 | startup | bias with its loads | `error_pct`, the bias current error 20 us after a 10 us supply ramp |
 | clockgen | clock generator with its loads | `gap_ns`, `early_ns`, `pc_after_p1_ns`, `pc_after_p2_ns`, phase widths, edges and `idd_ua` |
 | clockgen_long | clock generator with its loads, 1000 cycles with the dc run's options | `cycles_run` |

@@ -1,0 +1,111 @@
+# First cut of the drawn first integrator
+
+The first integrator is drawn as one cell, integrator1, by `make layout` (layout/integrator1.py),
+which writes build/gds/integrator1.gds. Each kit device is made from its PCell by its own KLayout
+run (layout/pcell.py) and kept in build/pcells. The cell holds ota, cmfb and int1_net, with the
+schematic circuits/integrator1.sp. Its picture, doc/integrator1_layout.png, is made from the GDS
+by `$PYTHON_EXE layout/picture.py`, which needs KLayout's Python module.
+
+## Floor plan
+
+Every transistor, tap and the two kit inverters stand in one row. Each terminal rises on Metal2 to
+a Metal3 track of its net in the channel above the row, so no two wires of one layer cross. Above
+the channel, the 28 MIM units of Cs1, Cf1, Ccds and Ch (18.26 um square) and 4 inner dummies form
+a core of 8 by 4, inside a ring of 28 dummy units tied to vss. The p half holds columns 1 to 4 and
+the n half is its mirror image, so X (sump, sumn) and N (np, nn) are mirror images in the array,
+in its trunks and in the channel. Within a half every capacitor has its centroid at the centre of
+the half. The CMFB capacitors sit beside the array. The input pair is common centroid (A B B A)
+with a dummy at each end, in its own well tied to tail.
+
+You can read the pins in the table below. The OTA outputs and cmc have pins of their own, so the
+ota1 bench can break the loops there, and the level above straps them to the network's pins.
+
+| Pin | Joined above to | Side |
+|---|---|---|
+| outp, outn | ota_outp, ota_outn | integrator network and CMFB sense |
+| ota_outp, ota_outn | outp, outn | OTA output devices |
+| cmc | cmfb_cmc | OTA common-mode gates |
+| cmfb_cmc | cmc | CMFB output |
+
+The estimated wire loads left the leaves. integrator2 and the benches that hold the leaves or the
+schematic integrator1 (modulator, settle, ota1, ota2) carry them instead, with the inner nodes
+named by their instance path. Once integrator1 is simulated from its layout, the loads of
+integrator1 must be removed from circuits/modulator.inc, benches/settle.sp and benches/ota1.sp,
+or its wiring is counted twice.
+
+On the schematic at tt, after the move, ota1 and ota2 print their row figures unchanged to the
+last digit, and startup and startup_dip are met as before. settle gives 0.873 us against 0.866 us
+before. Its circuit is the same (ngspice's expanded listing puts every moved load on the node it
+had), and the change follows the order in which the nodes are made.
+
+## Failures met
+
+**Residual at X twenty times the schematic's.** The first extracted settle run at tt gave
+cds_residual_ratio 2.37 against 0.11 on the schematic, while settling (0.89 us) was met. Runs of
+copies of the extracted netlist with chosen coupling capacitors removed showed that the coupling
+of N to its neighbours caused it: np had 2.6 fF to vcmi and nn 12.5 fF. A first fix that put
+supply tracks beside N made it worse (ratio 2.76), with np at 48.7 fF to the supplies and nn at
+37.4 fF, so even a quiet capacitance on N must be equal on both halves. The cause was the track
+order of the channel. The A B B A gates made the spans of np and nn overlap, so they took two
+tracks, and the packing gave the two halves different neighbours. The likely mechanism, not
+measured, is that N floats in p2 and its common mode moves between the phases, which moves charge
+through any capacitance of N differently on the two sides. The fix joins the B gates on the lower gate bar and the A gates on a higher bar
+that passes over the B devices, so np rises left of the centre and nn right of it. The N track is
+then one track for both halves, between the vdd and vss tracks, and every other p and n pair
+shares a track too. After the fix np has 82.9 fF and nn 83.4 fF, and sump 81.0 fF and sumn
+81.2 fF.
+
+**DRC on the first draft.** The first draft had seven rule groups open, all fixed in the script:
+Via1 enclosure at the inverter rails (the rail extensions were 0.2 um high), a Via1 off the 5 nm
+grid, the TopMetal1 enclosure of the dummy units' TopVia1 (TV1.d), and the latch-up distances
+LU.a and LU.b, which now get a tie every 12 um of devices.
+
+## Results
+
+All figures in the first two tables are from `signoff run signoff/integrator1.toml -j 2` of
+2026-12-23, which ended in SIGNOFF PASS (a copy of its folder is /work/runs/layout/signoff_integrator1_final).
+
+| Check | Result |
+|---|---|
+| drc | no violation of the kit's KLayout deck, antennas aside |
+| lvs | match |
+| pex | 1595 fF of wiring, cell 66903 um2 |
+| fault integrator1_ch_on_n | caught by lvs |
+
+The settle row runs benches/settle_integrator1.sp on the extracted netlist, with ib and vbcm from
+bench currents and vcmi from a 0.292 V source through 150 kOhm with 3 pF (the bias block's tt
+level and output).
+
+| Corner | settling_us (at most 1.6) | hold_slope_error_pct | cds_residual_ratio |
+|---|---|---|---|
+| tt | 0.905 | 0.34 | 0.134 |
+| slow_cold | 1.040 | 0.31 | 0.168 |
+| slow_hot | 1.144 | 0.42 | 0.120 |
+| fast_hot | 0.834 | 0.36 | 0.181 |
+
+The same bench on the schematic at tt (`signoff sim signoff/integrator1.toml settle --corner tt
+--schematic`) gives 0.804 us and a ratio of 0.111.
+
+A copy of the project with integrator1 as a [[cell]] of signoff/suwara.toml and the estimated loads
+of integrator1 removed ran ota1 and settle at tt on the extracted cell (`signoff sim
+signoff/suwara.toml ota1 settle --corner tt -j 2`, run folder /work/runs/layout/drawn/out):
+ota1_gain 48.0 dB, ota1_pm 89.9 deg, ota1_cm_pm 90.4 deg, settling 0.945 us, hold slope error
+0.34% and CDS residual ratio 0.135.
+
+## Not done yet
+
+The bench's ibias scales both bench currents. At 0.7 times the current the row is still met, but
+over the budget of 1.3 us that the architecture sets for that case, so settling needs more OTA
+current or a faster OTA before this is closed (`signoff sim signoff/integrator1.toml settle
+--corner slow_cold,slow_hot --at ibias=0.7,1.3 -j 2`, run folder /work/runs/layout/si1_ibias).
+
+| Corner | ibias | settling_us | cds_residual_ratio |
+|---|---|---|---|
+| slow_cold | 0.7 | 1.380 | 0.163 |
+| slow_cold | 1.3 | 0.850 | 0.184 |
+| slow_hot | 0.7 | 1.482 | 0.118 |
+| slow_hot | 1.3 | 0.954 | 0.127 |
+
+The array has no guard ring, and the transistor row has ties every 12 um but no ring. The mirrors
+are not interdigitated. In the settle_integrator1 bench vcmi is one level at every corner, where the
+bias block's level is PTAT.
