@@ -5,6 +5,7 @@ CONFIGS := signoff/suwara.toml signoff/integrator1.toml
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs
 CROSSING_BENCHES := clockgen quantizer startup ota1 ota2 settle
+CROSSING_JOBS ?= 5
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
@@ -49,10 +50,14 @@ crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench"; \
-		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 5 \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 		echo "crossings: $$bench exited with $$?"; \
 	done
+	echo "crossings: settle of integrator1 alone at 0.7 and 1.3 times its bias"
+	signoff sim crossings/integrator1_bias.toml settle --corner slow_cold_ib07,slow_hot_ib07,tt_ib13,fast_hot_ib13 \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/settle_bias > build/crossings/settle_bias.log 2>&1; \
+	echo "crossings: settle_bias exited with $$?"
 
 clean:
 	rm -rf build

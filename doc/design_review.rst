@@ -197,9 +197,11 @@ copies of the run folders.
        place of the clock generator the runs went through, and the clock generator alone with its loads stopped at
        slow_hot after 562 cycles. The first NaN came at the RC nodes of its gap delay.
      - serious
-     - The clock generator's delays are chains of inverters in which no stage waits on a slower ramp, with no RC
-       node (doc/notes, clock generator delays). Stops remain in about half the whole-loop runs, now first seen in
-       the latch and the clock input buffer (doc/notes, whole-loop stops after the clock generator redesign).
+     - The clock generator is one delay line of slow stages on the buffered clock, tapped through taper stages into
+       NOR and NAND gates, with no RC node and no cross-coupled gates (66 instances). The latch tail is long and
+       carries a MIM unit, since its node overshot the rail in the first Newton iterate of a pc edge, and the dc
+       deck ramps the supply up. Stops remain in some whole-loop runs (doc/notes, whole-loop stops at the latch
+       tail).
      - row clock_cycles (the clock generator alone, 1000 cycles at every corner); the dc, dc_mismatch and dc_start
        runs in CI, whose stops are pending.
    * - L2
@@ -207,7 +209,7 @@ copies of the run folders.
        block, and 979 s of CPU for the tt dc run.
      - serious
      - Parallel units of the bias block are one instance of the summed width and its series rppd units one
-       resistor, with the unit count in the comment. The clock generator has 86 instances. The loop has 275.
+       resistor, with the unit count in the comment. The clock generator has 66 instances and the quantizer 63.
      - the CPU of each whole-loop run in doc/notes (dc run time), and the ota1, ota2, settle and startup figures
        before and after (doc/notes, bias with merged units).
    * - L3
@@ -220,9 +222,9 @@ copies of the run folders.
    * - L4
      - A flat extracted integrator1 joins the nets at which the ota1 bench breaks its loops.
      - serious
-     - integrator1 is to bring the OTA outputs and cmc out as pins of their own, or the bench splits them in a copy of
-       the extracted netlist.
-     - layout (pending).
+     - integrator1 brings the OTA outputs (ota_outp, ota_outn) and the OTA's cmc out as pins of their own, apart from
+       the network's outputs and the CMFB's cmfb_cmc, and the level above straps them.
+     - the ota1 rows at every corner on the extracted integrator1, in CI.
    * - l1
      - The tests of the bitstream measurement pass when it reads the wrong edge of p2, because the test holds dout for
        the whole cycle.

@@ -20,52 +20,56 @@ input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads). None comes from an
-extracted layout yet, and the model is not built yet.
+The first integrator is drawn (layout/integrator1.py) and simulated from its extracted netlist in every bench that
+holds it. Every other leaf is its schematic (transistor level with estimated wire loads), and the model is not built
+yet.
 
-Figures from `bash .ci/run` on a clean clone of this tree beside the locked limits, 2026-12-23, which ran
-`signoff run signoff/suwara.toml` whole, all on the schematic: the worst over the four locked corners (tt, slow_cold,
-slow_hot, fast_hot) unless the row says otherwise.
+The figures are from `bash .ci/run` on a clean clone of commit b57013a beside the locked limits, 2026-12-23, which
+ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN) and signoff/integrator1.toml (SIGNOFF PASS). Each is the
+worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise. For the rows on
+the first integrator, the schematic column gives the figure of the CI run of commit 3d5a93b, whose first integrator
+was the same circuit on its schematic.
 
-| Row | Limit | Figure | Where | Status |
+| Row | Limit | First integrator on its schematic (3d5a93b) | First integrator extracted (b57013a) | Status |
 |---|---|---|---|---|
-| function_tt, bitstream mean error at tt | at most 0.03 FS | 0.0079 FS (0.0077 FS at +0.25 FS) | tt | met |
-| dc, bitstream mean error | at most 0.03 FS | 0.0079 FS in the four runs that go through (tt both, slow_hot and fast_hot at -0.25 FS); four runs stop | all corners | open |
-| dc_mismatch | at most 0.03 FS | 0.0231 FS in the four samples that go through; four runs stop | tt, 4 samples | open |
-| power | at most 25 uW | 17.64 uW | tt | met |
-| ota1_gain | at least 35 dB | 48.0 dB | slow_hot | met |
-| ota1_pm | at least 60 deg | 89.6 deg, the smaller of the p1 and p2 networks | fast_hot | met |
-| ota1_cm_pm | at least 45 deg | 88.9 deg | fast_hot | met |
-| ota2_pm | at least 60 deg | 87.1 deg | fast_hot | met |
-| ota2_cm_pm | at least 45 deg | 83.2 deg | fast_hot | met |
-| settle | at most 1.6 us | 1.27 us | slow_cold | met |
-| startup, startup_mismatch | at most 5 % | 0.00003 % | all corners, 8 samples at tt | met |
-| startup_dip (project row) | at most 5 % | 0.00001 % | all corners | met |
-| hold_slope (project row) | at most 1 % | 0.40 % | slow_hot | met |
-| cds_residual (project row) | at most 0.2 | 0.161 | fast_hot | met |
-| dc_start (project row) | at most 0.03 FS | both runs from N at vdd stop (142.6 us and 423.8 us); N at 0 V is the dc runs' own start | tt | open |
-| clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | 11.3 ns, 3.44 ns | fast_hot | met |
-| clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | 2.52 ns, 0.13 ns | fast_hot | met |
-| clock_current (project row) | at most 1 uA | 0.68 uA | tt | met |
-| clock_cycles (project row) | at least 1000 | 1000 cycles without a stop | all corners | met |
-| quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | 0 wrong, 6.81 ns | fast_hot | met |
-| quantizer_current (project row) | at most 0.5 uA | 0.047 uA | tt | met |
-| sndr, agreement, decimator and flow rows | | not built yet | | open |
+| function_tt, bitstream mean error at tt | at most 0.03 FS | 0.0079 FS | 0.00018 FS | met |
+| dc, bitstream mean error | at most 0.03 FS | 0.0079 FS, four runs stop | 0.0086 FS (fast_hot) in the five runs that go through; three runs stop | open |
+| dc_mismatch | at most 0.03 FS | 0.0231 FS, four runs stop | 0.0077 FS in the seven samples that go through; one run stops | open |
+| power | at most 25 uW | 17.64 uW | 17.73 uW (tt) | met |
+| ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.8 dB (slow_cold) | met |
+| ota1_pm | at least 60 deg | 89.6 deg (fast_hot) | 89.6 deg (fast_hot) | met |
+| ota1_cm_pm | at least 45 deg | 88.9 deg (fast_hot) | 89.9 deg (fast_hot) | met |
+| settle, with the bias block | at most 1.6 us | 1.27 us (slow_cold) | 1.35 us (slow_cold) | met |
+| settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.14 us (slow_hot) | met |
+| hold_slope (project row) | at most 1 % | 0.40 % (slow_hot) | 0.42 % (slow_hot) | met |
+| cds_residual (project row) | at most 0.2 | 0.161 (fast_hot) | 0.161 (slow_cold) | met |
+| dc_start (project row) | at most 0.03 FS | both runs stop | 0.00019 FS (tt) | met |
+| ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 87.1 deg, 83.2 deg (fast_hot) | met |
+| startup, startup_mismatch | at most 5 % | | 0.00001 % (8 samples at tt) | met |
+| startup_dip (project row) | at most 5 % | | 0 % | met |
+| clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | | 12.9 ns (fast_hot), 4.17 ns (tt) | met |
+| clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | | 2.82 ns, 0.14 ns (fast_hot) | met |
+| clock_current (project row) | at most 1 uA | | 0.64 uA (tt) | met |
+| clock_cycles (project row) | at least 1000 | | 1000 cycles at every corner | met |
+| quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | | 0 wrong, 6.55 ns (fast_hot) | met |
+| quantizer_current (project row) | at most 0.5 uA | | 0.051 uA (tt) | met |
+| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, match, 1595 fF of wiring | met |
+| sndr, agreement, decimator and flow rows | | | not built yet | open |
 
 "Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure.
 doc/notes has what was seen and tried (the whole-loop run stops, clock generator delays, whole-loop stops after the
-clock generator redesign). The tt dc run takes 689 s of CPU, against the 4 minutes that the design review asks for
-(doc/notes, run time of the whole-loop dc run), and the whole CI run took 13,443 s of CPU in 31.6 minutes, over the
-12,000 s that it must stay under (doc/notes, CPU of a CI run). The planted start-up fault
-(tests/faults/bias_startup.patch) is caught: the faults check passed in the same run. The verdict of that run is
-SIGNOFF OPEN.
+clock generator redesign, whole-loop stops at the latch tail). The tt dc run takes 378 s of CPU, over the 4 minutes
+that the architecture asks for (doc/notes, run time of the whole-loop dc run). The whole CI run took 7,327 s of CPU
+in 20.3 minutes (doc/notes, CPU of a CI run). Both planted faults are caught in the same run: the start-up fault
+(tests/faults/bias_startup.patch) fails the startup row and the layout fault (tests/faults/integrator1_ch_on_n.patch)
+fails LVS. The crossings are recorded in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The project needs the `signoff` sign-off command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-NumPy, and GNU make. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+The project needs the `signoff` sign-off command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (which
+makes the kit's PCells for the layout), Python 3 with NumPy and gdstk, and GNU make. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
 ```
@@ -73,8 +77,8 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` regenerates the gm/ID tables, runs the unit tests of the measurements and runs `signoff run
-signoff/suwara.toml` whole. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make test` regenerates the gm/ID tables, runs the unit tests of the measurements, draws the first integrator and
+runs `signoff run` whole on signoff/suwara.toml and signoff/integrator1.toml. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Use
 
@@ -83,6 +87,8 @@ signoff/suwara.toml` whole. CI runs `.ci/run`, which installs what is missing an
 | `make run` | the whole modulator at tt for DC inputs of ±0.25 FS, printing the bitstream mean, the input and the error |
 | `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners (build/gmid_tables.csv) |
+| `make layout` | the drawn first integrator, build/gds/integrator1.gds |
+| `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.md) |
 | `make test` | everything that CI runs |
 
 ## Blocks

@@ -1,35 +1,53 @@
 # CPU of a CI run
 
 A later machine may have only two cores while CI keeps its 120-minute limit, so a whole CI run
-must stay under 12,000 s of CPU. It does not yet.
+must stay under 12,000 s of CPU, which lets it end within 100 minutes there.
 
 ## Figures
 
-`bash .ci/run` on a clean clone of the tree beside the locked limits, on this eight-core machine,
-under `/usr/bin/time -v`, 2026-12-23:
+`bash .ci/run` on a clean clone of commit b57013a beside the locked limits, on this eight-core
+machine, under `/usr/bin/time -v`, 2026-12-23. It ran `signoff run` whole on signoff/suwara.toml
+and signoff/integrator1.toml, with the layout built first.
 
 | Figure | Value |
 |---|---|
-| wall time | 31.6 min |
-| CPU, user and system, all processes | 13,443 s |
-| ngspice analysis time of the 18 whole-loop runs, summed from the run folders | 9,482 s |
-| of which the dc bench (8 corner runs and 8 mismatch runs) | 9,116 s |
-| of which the dc_start bench (2 runs) | 367 s |
-| everything else (clockgen_long, short benches, kit loading, the fault run) | about 3,960 s |
+| wall time | 20.3 min |
+| CPU, user and system, all processes | 7,327 s |
+| ngspice analysis time of the 18 whole-loop runs, summed from the run folders | 5,852 s |
+| everything else (layout, DRC, LVS, extraction, clockgen_long, short benches, kit loading, both fault runs) | about 1,475 s |
 
 The whole-loop figure is the sum of the 'Total analysis time' lines in the run.log files under
-build/signoff/suwara/spec/dc and dc_start. The short benches print no such line, so their share
-is the difference. The clockgen_long runs took 600 to 640 s each in the runs recorded in the note
-on the clock generator delays, so they are most of the rest.
+build/signoff/suwara/spec/dc and dc_start. Four of the 18 runs stopped early (156, 30, 77 and 10 s).
+With all 18 through at the 380 to 420 s of the runs that went through, the whole-loop share would be
+about 7,200 s and the whole run about 8,700 s.
 
-Eight of the 18 whole-loop runs stopped early, and a run that goes through takes about 690 s. With
-every run through, the dc and dc_start benches alone would take about 12,400 s.
+## Earlier run
 
-## What would bring it down
+The CI run of commit 3d5a93b took 13,443 s of CPU in 31.6 minutes. Its whole-loop runs took 2.4 ms
+of CPU a Newton iteration with 275 PSP instances, against 1.4 ms now with 247 (clock generator 66,
+quantizer 63), and its clockgen_long runs took 600 to 640 s each with the old clock generator.
 
-A whole run costs about 2.4 ms of CPU a Newton iteration with 275 PSP instances, and about 210
-time points a cycle, of which 98 come from the 40 ns maximum step. The clock generator (86
-instances) and the quantizer (73) are the largest shares of the instances, and the clock
-generator's delay lines add most of the points at the edges. Fewer stages in the delay lines
-and in the drivers would shorten both the loop runs and the clockgen_long runs. That was not done
-here, since every change to the loop moves the stops and needs the whole set of runs again.
+## Each whole-loop run
+
+From the run.log of each run of the CI run of b57013a (ngspice's rusage lines).
+
+| Run | Analysis time (s) | Accepted points | Newton iterations | Result |
+|---|---|---|---|---|
+| dc fast_hot_dcin_-0.25 | 377 | 65477 | 268210 | 0.0082 FS |
+| dc fast_hot_dcin_0.25 | 381 | 65409 | 267571 | 0.0086 FS |
+| dc slow_cold_dcin_-0.25 | 31 | 5499 | 51988 | stop at 95.7 us |
+| dc slow_cold_dcin_0.25 | 77 | 12729 | 117668 | stop at 220.7 us |
+| dc slow_hot_dcin_-0.25 | 152 | 27076 | 241508 | stop at 494.2 us |
+| dc slow_hot_dcin_0.25 | 394 | 61545 | 271550 | 0.00027 FS |
+| dc tt_dcin_-0.25 | 380 | 63055 | 269294 | 0.00018 FS |
+| dc tt_dcin_-0.25_sample_1 | 422 | 62989 | 273265 | 6.2e-05 FS |
+| dc tt_dcin_-0.25_sample_2 | 413 | 64043 | 267434 | 0.00015 FS |
+| dc tt_dcin_-0.25_sample_3 | 418 | 62898 | 266169 | 0.00021 FS |
+| dc tt_dcin_-0.25_sample_4 | 423 | 63031 | 266200 | 4.6e-05 FS |
+| dc tt_dcin_0.25 | 378 | 62812 | 266715 | 4.4e-06 FS |
+| dc tt_dcin_0.25_sample_1 | 10 | 1676 | 16680 | stop at 29.3 us |
+| dc tt_dcin_0.25_sample_2 | 389 | 64077 | 266894 | 7.5e-05 FS |
+| dc tt_dcin_0.25_sample_3 | 401 | 63500 | 270362 | 0.00043 FS |
+| dc tt_dcin_0.25_sample_4 | 410 | 62850 | 266581 | 0.0077 FS |
+| dc_start tt_dcin_-0.25_nstart_1 | 400 | 63049 | 269206 | 0.00019 FS |
+| dc_start tt_dcin_0.25_nstart_1 | 396 | 62846 | 266848 | 7.7e-05 FS |

@@ -29,9 +29,9 @@ ota1 bench can break the loops there, and the level above straps them to the net
 
 The estimated wire loads left the leaves. integrator2 and the benches that hold the leaves or the
 schematic integrator1 (modulator, settle, ota1, ota2) carry them instead, with the inner nodes
-named by their instance path. Once integrator1 is simulated from its layout, the loads of
-integrator1 must be removed from circuits/modulator.inc, benches/settle.sp and benches/ota1.sp,
-or its wiring is counted twice.
+named by their instance path. integrator1 now has its layout key in signoff/suwara.toml, so the
+benches simulate its extracted netlist, and its estimated loads were taken out of
+circuits/modulator.inc, benches/settle.sp and benches/ota1.sp to count its wiring once.
 
 On the schematic at tt, after the move, ota1 and ota2 print their row figures unchanged to the
 last digit, and startup and startup_dip are met as before. settle gives 0.873 us against 0.866 us

@@ -53,15 +53,24 @@ together in 1 us, as a real supply comes up.
 ## Runs
 
 Runs of `signoff sim signoff/suwara.toml dc` (and dc_start, and dc with `--samples 4` at tt) on
-the schematic, eight runs sharing the machine. A stop is 'timestep too small'.
+the schematic unless the row says otherwise, eight runs sharing the machine. Run O used a copy of
+the configuration, outside the repository, that names the variant's files in [[cell]] entries. A
+stop is 'timestep too small'.
 
 | Run | Loop | Through | Stops and failures |
 |---|---|---|---|
 | A | old clock generator, new tail with cap | 4 of 8 dc | slow_cold at 0.66 ns and 966.8 us, slow_hot at 158.2 and 353.5 us |
 | B | lean clock generator with a four-stage gap, leaner quantizer logic, ramp | 5 of 8 dc, 8 of 8 mismatch, 1 of 2 dc_start | slow_hot both, fast_hot -0.25 FS, dc_start +0.25 FS; fast_hot -0.25 FS drifted into overload before its stop |
 | C | lean clock generator with a six-stage gap | 4 of 8 dc, 1 of 2 dc_start | slow_hot both (1115.3 and 298.8 us), dc_start -0.25 FS (837.9 us); both fast_hot runs read every bit the same (the SR latch cleared at p2) |
+| F | run C with the wider xp and xn resets, integrator1 extracted (fast_hot, slow_hot) | 3 of 4 | slow_hot -0.25 FS at 494.2 us |
+| O | old clock generator and latch logic with the new tail and resets, integrator1 extracted (fast_hot, slow_hot) | 4 of 4 | none, at about 450 to 510 s a run |
+| CI of b57013a | run F's loop, all 18 runs | 14 of 18 | slow_cold +0.25 FS at 220.7 us and -0.25 FS at 95.7 us, slow_hot -0.25 FS at 494.2 us, mismatch sample 1 at +0.25 FS at 29.3 us |
 
-The runs of the final loop are in the note on the CPU of a CI run and in signoff/pending.
+The lean clock generator was kept over run O's for its CPU (380 to 420 s a run against 450 to
+510 s). In the CI run, the 14 runs that went through all meet the dc limit, at 0.0086 FS at worst
+(fast_hot +0.25 FS), and both dc_start runs meet their row. The mismatch stop at 29.3 us starts in
+the comparator clock's NOR3 gate: pc rises through its stack of three PMOS devices, whose inner
+nodes hold almost no capacitance, and in the first wild iterate pc read 6.7 V.
 
 ## Reading
 

@@ -1,0 +1,70 @@
+# Crossings
+
+The locked corners pair slow process with low supply and fast process with high supply. The
+crossings below fill in the other combinations that the specification's ranges allow, and the two
+passive extremes at typical process. They are not part of CI. You run them with
+
+```
+make crossings CROSSING_JOBS=1
+```
+
+which runs the shortest bench of each block once at every crossing from the unlocked
+configuration crossings/crossings.toml (the project configuration plus five corners), and the
+settle bench of the drawn first integrator alone at 0.7 and 1.3 times its bias current from
+crossings/integrator1_bias.toml. Logs and tables go to build/crossings.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ff_low_hot | ff | 1.08 V | 85 C | typical |
+| ss_low_cold_bcs | ss | 1.08 V | -20 C | bcs |
+| ff_high_hot_wcs | ff | 1.32 V | 85 C | wcs |
+| tt_wcs | tt | 1.2 V | 27 C | wcs |
+| tt_bcs | tt | 1.2 V | 27 C | bcs |
+
+## Results
+
+Figures from `make crossings CROSSING_JOBS=1` on 2026-12-23 at commit b57013a, read from the
+values.csv of each bench. The first integrator is its extracted netlist in ota1 and settle, and
+every other leaf is its schematic. Every row is met at every crossing.
+
+| Row | Limit | ff_low_hot | ss_low_cold_bcs | ff_high_hot_wcs | tt_wcs | tt_bcs |
+|---|---|---|---|---|---|---|
+| clock_gap (ns) | at least 5 | 15.5 | 14.3 | 12.9 | 12.9 | 12.9 |
+| clock_early (ns) | at least 2 | 5.04 | 4.62 | 4.18 | 4.17 | 4.17 |
+| clock_pc_after_p1 (ns) | at least 1 | 3.45 | 3.26 | 2.82 | 2.89 | 2.89 |
+| clock_pc_after_p2 (ns) | at least 0 | 0.205 | 0.390 | 0.136 | 0.217 | 0.217 |
+| clock_current (uA) | at most 1 | 0.699 | 0.559 | 0.877 | 0.640 | 0.640 |
+| quantizer_decisions (cases) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| quantizer_timing (ns) | at least 0 | 10.4 | 7.60 | 6.48 | 6.90 | 6.96 |
+| quantizer_current (uA) | at most 0.5 | 0.078 | 0.040 | 0.107 | 0.051 | 0.050 |
+| startup (%) | at most 5 | 0 | 0 | 0 | 0 | 0 |
+| ota1_gain (dB) | at least 35 | 48.0 | 39.3 | 48.0 | 48.6 | 47.0 |
+| ota1_pm (deg) | at least 60 | 90.0 | 90.6 | 89.7 | 90.0 | 89.8 |
+| ota1_cm_pm (deg) | at least 45 | 90.6 | 91.2 | 90.0 | 90.4 | 90.3 |
+| ota2_pm (deg) | at least 60 | 87.9 | 87.8 | 87.6 | 87.7 | 87.3 |
+| ota2_cm_pm (deg) | at least 45 | 84.4 | 86.3 | 83.7 | 84.6 | 84.1 |
+| settle (us) | at most 1.6 | 0.882 | 0.959 | 0.956 | 1.103 | 0.797 |
+| hold_slope (%) | at most 1 | 0.375 | 0.317 | 0.356 | 0.331 | 0.347 |
+| cds_residual | at most 0.2 | 0.185 | 0.180 | 0.136 | 0.130 | 0.142 |
+
+The clock generator holds no passives, so its figures at tt_wcs and tt_bcs are the same, and at
+ff_high_hot_wcs they are those of fast_hot. The closest margins are the first OTA's gain at
+ss_low_cold_bcs (4.3 dB above its limit) and the CDS residual at ff_low_hot (0.185 against 0.2).
+
+## First integrator alone at 0.7 and 1.3 times its bias
+
+The settle bench of integrator1 alone (benches/settle_integrator1.sp, extracted netlist) takes ib
+and vbcm from bench currents that the parameter ibias scales. Figures from the same `make
+crossings` run (build/crossings/settle_bias):
+
+| Corner | ibias | settling_us | Row (at most 1.6 us) | Budget (at most 1.3 us at 0.7 times) |
+|---|---|---|---|---|
+| slow_cold_ib07 | 0.7 | 1.380 | met | missed |
+| slow_hot_ib07 | 0.7 | 1.482 | met | missed |
+| tt_ib13 | 1.3 | 0.744 | met | |
+| fast_hot_ib13 | 1.3 | 0.695 | met | |
+
+At 0.7 times its current the first integrator still meets the settle row, but it misses the
+1.3 us that the architecture budgets for that case at slow_cold and slow_hot. The case is listed
+in signoff/pending (settle-bias-budget) until the OTA is given more current or a faster first
+stage.
