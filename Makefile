@@ -10,16 +10,20 @@ BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all run test unit gmid bench layout signoff crossings clean
+.PHONY: all run test unit decimator gmid bench layout signoff crossings clean
 
 all: gmid
+
+# Decimator testbenches in Icarus against their own Python sinc3; the model's bitstream comes with the model
+decimator:
+	bash tests/decimator/run.sh
 
 # Main job: the modulator at tt for DC inputs of +-0.25 FS, without the mismatch samples
 run:
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 
 # What CI runs
-test: gmid unit signoff
+test: gmid unit decimator signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

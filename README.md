@@ -4,7 +4,8 @@ Suwara is a fully differential, second-order, single-bit switched-capacitor delt
 channel of a microwatt sensor hub, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V. It samples at 256 kHz and is
 designed for 74 dB SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone. Full scale is ±0.5 V differential, set by the
 reference. The first integrator is a holding correlated-double-sampling (CDS) integrator, so its OTA can run on a few
-microamps with a low and nonlinear gain. A sinc3 decimator by 128 in SystemVerilog is to follow the modulator.
+microamps with a low and nonlinear gain. A sinc3 decimator by 128 in SystemVerilog (rtl/sinc3_decimator.sv) follows the modulator, and flow/decimator_flow.sh
+takes it through the kit's stock OpenROAD flow.
 
 ```
             +-------------------------- quantizer ---------------------------+
@@ -54,7 +55,11 @@ was the same circuit on its schematic.
 | quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | | 0 wrong, 6.55 ns (fast_hot) | met |
 | quantizer_current (project row) | at most 0.5 uA | | 0.051 uA (tt) | met |
 | integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, match, 1595 fF of wiring | met |
-| sndr, agreement, decimator and flow rows | | | not built yet | open |
+| flow_setup, flow_hold (decimator, slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns (fast), from the CI run of the commit that adds the flow | met |
+| flow_routing | 0 violations | | 0 | met |
+| decimator_power (stretch, no limit) | | | 7.38 uW at typical | printed |
+| decimator, decimator_reset | 0 words, 0 samples | | 0 failures and 0 unknown outputs in the testbenches' own checks (`make decimator`); the rows wait for the model's bitstream | open |
+| sndr, agreement | | | the model is not built yet | open |
 
 "Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure.
 doc/notes has what was seen and tried (the whole-loop run stops, clock generator delays, whole-loop stops after the
@@ -89,6 +94,7 @@ runs `signoff run` whole on signoff/suwara.toml and signoff/integrator1.toml. CI
 | `make gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners (build/gmid_tables.csv) |
 | `make layout` | the drawn first integrator, build/gds/integrator1.gds |
 | `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.md) |
+| `make decimator` | the decimator's Icarus testbenches: self-check against their own Python sinc3, and the reset test |
 | `make test` | everything that CI runs |
 
 ## Blocks
