@@ -55,9 +55,9 @@ was the same circuit on its schematic.
 | quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | | 0 wrong, 6.55 ns (fast_hot) | met |
 | quantizer_current (project row) | at most 0.5 uA | | 0.051 uA (tt) | met |
 | integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, match, 1595 fF of wiring | met |
-| flow_setup, flow_hold (decimator, slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns (fast), from the CI run of the commit that adds the flow | met |
-| flow_routing | 0 violations | | 0 | met |
-| decimator_power (stretch, no limit) | | | 7.38 uW at typical | printed |
+| flow_setup, flow_hold (decimator, slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns (fast), CI run of 0313043 | met |
+| flow_routing | 0 violations | | 0, CI run of 0313043 | met |
+| decimator_power (stretch, no limit) | | | 7.38 uW at typical, CI run of 0313043 | printed |
 | decimator, decimator_reset | 0 words, 0 samples | | 0 failures and 0 unknown outputs in the testbenches' own checks (`make decimator`); the rows wait for the model's bitstream | open |
 | sndr, agreement | | | the model is not built yet | open |
 
@@ -65,7 +65,8 @@ was the same circuit on its schematic.
 doc/notes has what was seen and tried (the whole-loop run stops, clock generator delays, whole-loop stops after the
 clock generator redesign, whole-loop stops at the latch tail). The tt dc run takes 378 s of CPU, over the 4 minutes
 that the architecture asks for (doc/notes, run time of the whole-loop dc run). The whole CI run took 7,327 s of CPU
-in 20.3 minutes (doc/notes, CPU of a CI run). Both planted faults are caught in the same run: the start-up fault
+in 20.3 minutes, and the CI run of 0313043, which adds the decimator's flow, 7,811 s in 19.1 minutes (doc/notes,
+CPU of a CI run). Both planted faults are caught in the same run: the start-up fault
 (tests/faults/bias_startup.patch) fails the startup row and the layout fault (tests/faults/integrator1_ch_on_n.patch)
 fails LVS. The crossings are recorded in doc/crossings.md.
 

@@ -27,6 +27,12 @@ The CI run of commit 3d5a93b took 13,443 s of CPU in 31.6 minutes. Its whole-loo
 of CPU a Newton iteration with 275 PSP instances, against 1.4 ms now with 247 (clock generator 66,
 quantizer 63), and its clockgen_long runs took 600 to 640 s each with the old clock generator.
 
+## With the decimator's flow
+
+The CI run of commit 0313043, which adds the decimator's testbenches and its flow bench (about
+4.5 minutes of the stock flow on 2 cores), took 7,811 s of CPU, user and system, in 19.1 minutes
+of wall time, with the same results for every whole-loop run.
+
 ## Each whole-loop run
 
 From the run.log of each run of the CI run of b57013a (ngspice's rusage lines).

@@ -1,7 +1,7 @@
 # Run time of the whole-loop dc run
 
-The architecture asks that every whole-loop run stay within 4 minutes on one core, and the issue
-that closes the corners within 5 minutes with eight runs sharing the machine. Neither holds yet.
+The architecture asks that every whole-loop run stay within 4 minutes on one core, and the design
+review of the first landing within 5 minutes with eight runs sharing the machine. Neither holds yet.
 
 ## Timing of the tt run
 
