@@ -14,7 +14,7 @@ PYTHON ?= python3
 
 all: gmid
 
-# Decimator testbenches in Icarus against their own Python sinc3; the model's bitstream comes with the model
+# Decimator testbenches in Icarus on test bitstreams, against the model's sinc3 (model/sinc3.py); the decimator bench feeds the model's bitstreams
 decimator:
 	bash tests/decimator/run.sh
 

@@ -41,13 +41,14 @@ xload doutb dout vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(dout) v(xmod.p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xmod.x1p) v(xmod.x1n) i(vsup)
+save v(dout) v(xmod.p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vsup)
 run
 let vindiff = v(vinp) - v(vinn)
 let vrefdiff = v(vrefp) - v(vrefn)
 let x1 = v(xmod.x1p) - v(xmod.x1n)
+let x2 = v(xmod.x2p) - v(xmod.x2n)
 wrdata dc.txt v(dout) v(xmod.p2) vindiff vrefdiff
-wrdata x1.txt x1 v(xmod.p2)
+wrdata x1.txt x1 x2 v(xmod.p2)
 rusage totiter traniter tranpoints trancuriters time
 * quit here, or batch mode runs the whole transient a second time after the control section
 quit

@@ -46,5 +46,9 @@ xaddrpp addp p2b vcm vdd sg13_lv_pmos w=1.2u l=1u
 xaddrn addn p2 vcm 0 sg13_lv_nmos w=1.2u l=1u
 xaddrnp addn p2b vcm vdd sg13_lv_pmos w=1.2u l=1u
 
+* Differential voltage of Cs1 for the model's noise runs, in two series sources that load nothing
+ecs1p cs1diff cs1half xint1.xnet.ap xint1.xnet.sump 1
+ecs1n cs1half 0 xint1.xnet.sumn xint1.xnet.an 1
+
 .include ota_loop.inc
 .end

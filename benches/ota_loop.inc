@@ -3,7 +3,8 @@
 * the OTA as xota with outputs outpo, outno and cmco, the CMFB on outp, outn and cmc, and the next
 * stage's load on outp and outn.
 * mode 0 runs the clocks for the CMFB level, mode 1 holds p1 and mode 2 holds p2.
-.param mode=0 cmcshift=0
+.param mode=0 cmcshift=0 noise=0
+.csparam noise_run={noise}
 .param on1={mode==2 ? 0 : vdd} off1={mode==1 ? vdd : 0}
 .param on2={mode==1 ? 0 : vdd} off2={mode==2 ? vdd : 0}
 .param hidn={mode==0 ? vdd : 0}
@@ -167,6 +168,30 @@ foreach net 1 2
   save v(outpo) v(outno) i(vinjp) i(vinjn) v(np) v(nn) v(cmc) i(vinjc)
   op
   print v(outpo) v(outno) v(cmc) v(np)
+
+  * Noise of each held phase for the model (noise = 1): N and Cs1 in p1, the output in p2
+  * The runs start at the clock rate: below it the holding CDS removes the OTA's flicker noise, and
+  * the ties of the nodes without a DC path add noise that the clocked circuit does not have.
+  if noise_run = 1
+    delete all
+    save all
+    if $net = 1
+      noise v(np,nn) vinjp dec 20 256k 100g
+      setplot noise1
+      wrdata noise_p1_n.txt onoise_spectrum
+      destroy all
+      noise v(cs1diff) vinjp dec 20 256k 100g
+      setplot noise1
+      wrdata noise_p1_cs1.txt onoise_spectrum
+    else
+      noise v(outpo,outno) vinjp dec 20 256k 100g
+      setplot noise1
+      wrdata noise_p2_out.txt onoise_spectrum
+    end
+    destroy all
+    continue
+  end
+
   foreach run 1 2 3 4
     alter vinjp acmag=0
     alter vinjn acmag=0

@@ -8,34 +8,7 @@ Suwara settle: first integrator with bias, bench phases
 .param tclk=3.90625u gap=20n early=10n
 .param u=0.9 fs=0.5
 
-* supplies and references, 100 Ohm sources
-vsup vdd 0 {vdd}
-vrp vrefp_s 0 {vrefp}
-rrp vrefp_s vrefp 100
-vrn vrefn_s 0 {vrefn}
-rrn vrefn_s vrefn 100
-vcms vcm_s 0 {vcm}
-rcm vcm_s vcm 100
-
-* input, 1 kOhm sources
-vip vinp_s 0 {vcm + u*fs/2}
-rip vinp_s vinp 1k
-vin vinn_s 0 {vcm - u*fs/2}
-rin vinn_s vinn 1k
-
-* bench phases, 1 kOhm and 1 ns edges
-vp1 p1_s 0 pulse(0 {vdd} {gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp1b p1b_s 0 pulse({vdd} 0 {gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp1e p1e_s 0 pulse(0 {vdd} {gap} 1n 1n {tclk/2-2*gap-early} {tclk})
-vp2 p2_s 0 pulse(0 {vdd} {tclk/2+gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp2b p2b_s 0 pulse({vdd} 0 {tclk/2+gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp2e p2e_s 0 pulse(0 {vdd} {tclk/2+gap} 1n 1n {tclk/2-2*gap-early} {tclk})
-rp1 p1_s p1 1k
-rp1b p1b_s p1b 1k
-rp1e p1e_s p1e 1k
-rp2 p2_s p2 1k
-rp2b p2b_s p2b 1k
-rp2e p2e_s p2e 1k
+.include integrator1_bench.inc
 
 * reference selects: dn in cycles 0 and 33, dp in cycles 1 to 32
 vdp dp_s 0 pulse(0 {vdd} {tclk+tclk/2+gap+2n} 1n 1n {tclk/2-2*gap} {tclk} 32)
@@ -47,11 +20,6 @@ rdn dn_s dn 1k
 xbias ib1 ib2 vbcm vcmi vdd 0 bias
 xint1 vinp vinn vrefp vrefn vcm vcmi vbcm ib1 dp dn x1p x1n x1p x1n cmc cmc p1 p1b p1e p2 p2b p2e vdd 0 integrator1
 
-* next stage: the second integrator's Cs2 and the adder's x1 branch
-xcl2p x1p 0 cap_cmim w=12.91u l=12.91u
-xcl2n x1n 0 cap_cmim w=12.91u l=12.91u
-xclqp x1p 0 cap_cmim w=10.33u l=10.33u
-xclqn x1n 0 cap_cmim w=10.33u l=10.33u
 * second OTA's reference current
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
 

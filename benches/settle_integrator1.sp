@@ -9,14 +9,7 @@ Suwara settle_integrator1: the drawn first integrator alone, bench phases and be
 .param u=0.9 fs=0.5
 .param ibias=1 vcmi_level=0.292
 
-* supplies and references, 100 Ohm sources
-vsup vdd 0 {vdd}
-vrp vrefp_s 0 {vrefp}
-rrp vrefp_s vrefp 100
-vrn vrefn_s 0 {vrefn}
-rrn vrefn_s vrefn 100
-vcms vcm_s 0 {vcm}
-rcm vcm_s vcm 100
+.include integrator1_bench.inc
 
 * OTA reference current, a mirror output of 50 MOhm
 iib vdd ib dc {ibias*1u}
@@ -32,26 +25,6 @@ vcmis vcmi_s 0 {vcmi_level}
 rcmi vcmi_s vcmi 150k
 xcmi vcmi 0 cap_cmim w=45u l=45u
 
-* input, 1 kOhm sources
-vip vinp_s 0 {vcm + u*fs/2}
-rip vinp_s vinp 1k
-vin vinn_s 0 {vcm - u*fs/2}
-rin vinn_s vinn 1k
-
-* bench phases, 1 kOhm and 1 ns edges
-vp1 p1_s 0 pulse(0 {vdd} {gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp1b p1b_s 0 pulse({vdd} 0 {gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp1e p1e_s 0 pulse(0 {vdd} {gap} 1n 1n {tclk/2-2*gap-early} {tclk})
-vp2 p2_s 0 pulse(0 {vdd} {tclk/2+gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp2b p2b_s 0 pulse({vdd} 0 {tclk/2+gap} 1n 1n {tclk/2-2*gap} {tclk})
-vp2e p2e_s 0 pulse(0 {vdd} {tclk/2+gap} 1n 1n {tclk/2-2*gap-early} {tclk})
-rp1 p1_s p1 1k
-rp1b p1b_s p1b 1k
-rp1e p1e_s p1e 1k
-rp2 p2_s p2 1k
-rp2b p2b_s p2b 1k
-rp2e p2e_s p2e 1k
-
 * reference selects: dn in cycles 0 and 33, dp in cycles 1 to 32
 vdp dp_s 0 pulse(0 {vdd} {tclk+tclk/2+gap+2n} 1n 1n {tclk/2-2*gap} {tclk} 32)
 vdn dn_s 0 pulse(0 {vdd} {tclk/2+gap+2n} 1n 1n {tclk/2-2*gap} {33*tclk} 2)
@@ -60,12 +33,6 @@ rdn dn_s dn 1k
 
 * device under test, its OTA outputs and cmc strapped to the network's
 xint1 vinp vinn vrefp vrefn vcm vcmi vbcm ib dp dn x1p x1n x1p x1n cmc cmc p1 p1b p1e p2 p2b p2e vdd 0 integrator1
-
-* next stage: the second integrator's Cs2 and the adder's x1 branch
-xcl2p x1p 0 cap_cmim w=12.91u l=12.91u
-xcl2n x1n 0 cap_cmim w=12.91u l=12.91u
-xclqp x1p 0 cap_cmim w=10.33u l=10.33u
-xclqn x1n 0 cap_cmim w=10.33u l=10.33u
 
 .options method=gear reltol=1e-4
 .control

@@ -5,7 +5,7 @@
 module sinc3_decimator_tb;
 
     localparam int RATIO = 128;
-    localparam int MAX_WORDS = 64;
+    localparam int MAX_WORDS = 256;
 
     logic clk = 1'b0;
     logic rst = 1'b1;
@@ -72,12 +72,22 @@ module sinc3_decimator_tb;
     endtask
 
     initial begin
+        int handle, cases, count;
+        string name;
         if (!$value$plusargs("vectors=%s", folder)) folder = "build/decimator";
 
-        run_case("ones", 8);
-        run_case("zeros", 8);
-        run_case("random", 64);
-        run_case("sine", 64);
+        // Run every case of the list, one name and word count a line
+        handle = $fopen({folder, "/cases.txt"}, "r");
+        if (handle == 0) $fatal(1, "missing %s/cases.txt", folder);
+        cases = 0;
+        while ($fscanf(handle, "%s %d\n", name, count) == 2) begin
+            if (count < 1 || count > MAX_WORDS) $fatal(1, "case %s of %0d words, outside 1 to %0d", name, count, MAX_WORDS);
+            run_case(name, count);
+            cases++;
+        end
+        if (!$feof(handle)) $fatal(1, "unreadable line in %s/cases.txt after %0d cases", folder, cases);
+        $fclose(handle);
+        if (cases == 0) $fatal(1, "no case in %s/cases.txt", folder);
 
         $display("failures = %0d", failures);
         $finish;

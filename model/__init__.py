@@ -1,0 +1,1 @@
+"""Suwara behavioural model"""
