@@ -7,10 +7,11 @@ CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs
 CROSSING_BENCHES := clockgen quantizer startup ota1 ota2 settle
 CROSSING_JOBS ?= 5
 BENCH ?= dc
+RUN_NAME ?= signoff run in build/signoff/suwara
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all run test unit decimator gmid bench layout signoff crossings clean
+.PHONY: all run test unit decimator gmid bench layout signoff crossings datasheet clean
 
 all: gmid
 
@@ -62,6 +63,10 @@ crossings:
 	signoff sim crossings/integrator1_bias.toml settle --corner slow_cold_ib07,slow_hot_ib07,tt_ib13,fast_hot_ib13 \
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/settle_bias > build/crossings/settle_bias.log 2>&1; \
 	echo "crossings: settle_bias exited with $$?"
+
+# Datasheet plots from the runs of the last signoff run of signoff/suwara.toml
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py --runs build/signoff/suwara/spec --run-name "$(RUN_NAME)" --out doc/plots
 
 clean:
 	rm -rf build

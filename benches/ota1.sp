@@ -46,9 +46,13 @@ xaddrpp addp p2b vcm vdd sg13_lv_pmos w=1.2u l=1u
 xaddrn addn p2 vcm 0 sg13_lv_nmos w=1.2u l=1u
 xaddrnp addn p2b vcm vdd sg13_lv_pmos w=1.2u l=1u
 
-* Differential voltage of Cs1 for the model's noise runs, in two series sources that load nothing
+* Differential voltages of Cs1 and Ccds for the model's noise runs, in series sources that load nothing:
+* cs1diff is the voltage of Cs1, and ccdsdiff adds that of Ccds. Cs1 and Ccds are both 1 pF, so in p2
+* ccdsdiff is the charge that X and Cf1 keep, in volts on 1 pF.
 ecs1p cs1diff cs1half xint1.xnet.ap xint1.xnet.sump 1
 ecs1n cs1half 0 xint1.xnet.sumn xint1.xnet.an 1
+eccdsp ccdsdiff ccdshalf np xint1.xnet.sump 1
+eccdsn ccdshalf cs1diff xint1.xnet.sumn nn 1
 
 .include ota_loop.inc
 .end

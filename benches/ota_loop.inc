@@ -169,24 +169,25 @@ foreach net 1 2
   op
   print v(outpo) v(outno) v(cmc) v(np)
 
-  * Noise of each held phase for the model (noise = 1): N and Cs1 in p1, the output in p2
+  * Noise of each held phase for the model (noise = 1): Cs1 and Ccds in p1, and in p2 Cs1 alone and
+  * with Ccds
   * The runs start at the clock rate: below it the holding CDS removes the OTA's flicker noise, and
   * the ties of the nodes without a DC path add noise that the clocked circuit does not have.
   if noise_run = 1
     delete all
     save all
+    noise v(cs1diff) vinjp dec 20 256k 100g
+    setplot noise1
+    wrdata noise_p{$net}_cs1.txt onoise_spectrum
+    destroy all
     if $net = 1
-      noise v(np,nn) vinjp dec 20 256k 100g
+      noise v(ccdsdiff,cs1diff) vinjp dec 20 256k 100g
       setplot noise1
-      wrdata noise_p1_n.txt onoise_spectrum
-      destroy all
-      noise v(cs1diff) vinjp dec 20 256k 100g
-      setplot noise1
-      wrdata noise_p1_cs1.txt onoise_spectrum
+      wrdata noise_p1_ccds.txt onoise_spectrum
     else
-      noise v(outpo,outno) vinjp dec 20 256k 100g
+      noise v(ccdsdiff) vinjp dec 20 256k 100g
       setplot noise1
-      wrdata noise_p2_out.txt onoise_spectrum
+      wrdata noise_p2_x.txt onoise_spectrum
     end
     destroy all
     continue

@@ -57,7 +57,7 @@ Serious findings
      - A 22-bit decimator output wraps: 382 or more ones in a row read -2^21.
      - serious
      - 23-bit two's complement output.
-     - decimator bench with all-ones and all-zeros windows (pending: the decimator is not built yet).
+     - decimator bench, whose all-ones and all-zeros windows must read +2^21 and -2^21 (row decimator).
    * - R7
      - A ``.tran`` without a maximum step takes over a million points and 17 to 42 minutes a run.
      - serious
@@ -99,7 +99,7 @@ Minor findings
      - The ideal loop leaves the 256-cycle mean off by up to 0.016 FS.
      - minor
      - The model prints this floor beside the dc row.
-     - model bench (pending).
+     - agreement bench, which prints ideal_error_fs for the dc run's window and start.
    * - m5
      - Copies made with m share one mismatch draw.
      - minor
@@ -109,12 +109,12 @@ Minor findings
      - At fast_hot the noise is about 24 uV and the SNDR about 77.3 dB.
      - minor
      - Fixed in the plan.
-     - model bench (pending).
+     - model bench, row sndr at fast_hot.
    * - m7
      - OTA2's finite gain leaks the second integrator and raises in-band quantization noise.
      - minor
      - The model takes OTA2's gain curve too.
-     - model bench (pending).
+     - model bench, from the second integrator's walk (model/decks/integrator2_walk.sp).
    * - m8
      - The 30% bias range holds only for a weak-inversion beta multiplier on rppd.
      - minor
@@ -161,14 +161,15 @@ A second reading of the plan found three more cases. None was simulated at the t
      - serious
      - The settle bench prints the hold slope error and the residual ratio, held by project rows at every corner.
        The model must take both measured values, not assume them.
-     - rows hold_slope and cds_residual; the model part is pending.
+     - rows hold_slope and cds_residual; the model bench takes the hold slope, hold offset and CDS gain from its own walk
+       of the first integrator.
    * - S2
      - The agreement row depends on the loop's starting state: from x2 = +1.25 mV and -1.25 mV the ideal loop settles
        into two 16-cycle patterns whose x1 RMS differ by 14 to 17%.
      - serious
      - The model must start from the x1 and x2 of the transistor run after its 32 settling cycles and compare over the
        same 256 cycles. The dc deck writes x1 at every cycle for this.
-     - agreement row (pending).
+     - agreement row, whose bench starts the model from the x1 and x2 of its own dc run.
    * - S3
      - Drawing ota, cmfb and int1_net as separate leaves leaves the wires between them unchecked; 6 fF of p2 coupling
        onto one side of N shifts X by about 7 mV, the whole offset allowance.

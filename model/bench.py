@@ -33,7 +33,7 @@ def block_parameters(folder):
     walk1 = blocks.simulate("model/decks/integrator1_walk.sp", "integrator1_walk", outputs=["integrator1_walk.txt"])
     walk2 = blocks.simulate("model/decks/integrator2_walk.sp", "integrator2_walk", outputs=["integrator2_walk.txt"])
     noise = blocks.simulate("benches/ota1.sp", "ota1_noise", params={"noise": 1},
-                            outputs=["noise_p1_n.txt", "noise_p1_cs1.txt", "noise_p2_out.txt"])
+                            outputs=["noise_p1_cs1.txt", "noise_p1_ccds.txt", "noise_p2_cs1.txt", "noise_p2_x.txt"])
     found = parameters.Parameters(corner=os.environ.get("SIGNOFF_CORNER", "unknown"))
     found.vref = corner_value("vrefp") - corner_value("vrefn")
     for name, value in {**extract.integrator1(walk1 / "integrator1_walk.txt"),

@@ -140,21 +140,19 @@ def read_noise(path):
 def noise(folder, parameters: Parameters):
     """Input-referred noise a sample from .noise of the held phases, an estimate.
 
-    Cs1's sampled differential voltage enters at the input. N's noise at the end of p1 is stored on
-    Ccds and the holding CDS subtracts it from X in p2, so it enters as it is. The output's noise in
-    p2 is the OTA's noise over the p2 feedback factor, Cf1 Ccds / ((Cf1 + Cs1)(Ccds + Cin))."""
+    Each capacitor keeps the noise of its own voltage when its switches open. In p1, Cs1 keeps the
+    input's sample and Ccds the OTA's error and noise, which the holding CDS subtracts at X in p2, so both
+    enter as they are. In p2, X and Cf1 keep the charge of Cs1 and Ccds together, which the deck reads
+    in volts on Cs1 (Ccds equals Cs1). A plain integrator has no Ccds, so Cs1 alone in both phases."""
     folder = Path(folder)
-    cs1 = read_noise(folder / "noise_p1_cs1.txt")
-    node = read_noise(folder / "noise_p1_n.txt")
-    out = read_noise(folder / "noise_p2_out.txt")
-    p = parameters
-    beta = p.cf1 * p.ccds / ((p.cf1 + p.cs1) * (p.ccds + p.ota_input_capacitance))
-    sampled = cs1
-    stored = node
-    output = out * beta ** 2
-    total = sampled + stored + output
-    return math.sqrt(total), math.sqrt(sampled + output), {"noise_cs1_uv": math.sqrt(sampled) * 1e6, "noise_n_p1_uv": math.sqrt(stored) * 1e6,
-                              "noise_ota_p2_uv": math.sqrt(output) * 1e6, "feedback_p2": beta}
+    cs1_p1 = read_noise(folder / "noise_p1_cs1.txt")
+    ccds_p1 = read_noise(folder / "noise_p1_ccds.txt") * (parameters.ccds / parameters.cs1) ** 2
+    cs1_p2 = read_noise(folder / "noise_p2_cs1.txt")
+    x_p2 = read_noise(folder / "noise_p2_x.txt")
+    holding = math.sqrt(cs1_p1 + ccds_p1 + x_p2)
+    plain = math.sqrt(cs1_p1 + cs1_p2)
+    return holding, plain, {"noise_cs1_p1_uv": math.sqrt(cs1_p1) * 1e6, "noise_ccds_p1_uv": math.sqrt(ccds_p1) * 1e6,
+                            "noise_cs1_p2_uv": math.sqrt(cs1_p2) * 1e6, "noise_x_p2_uv": math.sqrt(x_p2) * 1e6}
 
 
 def kt_over_c(capacitance, temperature_c):

@@ -58,8 +58,11 @@ class Parameters:
 
     @property
     def ota_input_capacitance(self):
-        """OTA input capacitance that the CDS gain implies: X moves by (1 + Cin/Ccds) of N."""
-        return self.ccds * (self.cds_gain - 1.0)
+        """OTA input capacitance that the CDS gain implies: X moves by (1 + Cin/Ccds) of N.
+
+        The fitted gain also carries the switches' charge and can come out under 1, which implies no
+        capacitance."""
+        return self.ccds * max(self.cds_gain - 1.0, 0.0)
 
 
 def curve(outputs, inputs, output):
@@ -95,8 +98,8 @@ def check(parameters):
             raise ParameterError(f"{name} must be positive")
     if not 0 <= parameters.settling_error < 0.5:
         raise ParameterError(f"settling_error of {parameters.settling_error} is out of range")
-    if parameters.cds_gain < 1 or parameters.noise_rms < 0 or parameters.noise_plain_rms < 0:
-        raise ParameterError("cds_gain under 1 or a negative noise")
+    if parameters.cds_gain <= 0 or parameters.noise_rms < 0 or parameters.noise_plain_rms < 0:
+        raise ParameterError("a CDS gain that is not positive, or a negative noise")
     return parameters
 
 

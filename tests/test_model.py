@@ -190,6 +190,20 @@ class Extraction(unittest.TestCase):
         with self.assertRaises(extract.MeasureError):
             extract.integrate_noise([1e3, 1e4], [1e-8, float("nan")])
 
+    def test_noise_parts(self):
+        print("extract: the noise of the held phases summed for each mode")
+        folder = Path(tempfile.mkdtemp())
+        frequency = np.logspace(6, 8, 21)
+        for name, density in (("p1_cs1", 1e-8), ("p1_ccds", 2e-8), ("p2_cs1", 3e-8), ("p2_x", 4e-8)):
+            np.savetxt(folder / f"noise_{name}.txt", np.column_stack([frequency, np.full(len(frequency), density)]))
+        holding, plain, _ = extract.noise(folder, Parameters())
+        band = frequency[-1] - frequency[0]
+        self.assertAlmostEqual(holding, math.sqrt((1 + 4 + 16) * 1e-16 * band), delta=1e-9)
+        self.assertAlmostEqual(plain, math.sqrt((1 + 9) * 1e-16 * band), delta=1e-9)
+        (folder / "noise_p2_x.txt").unlink()
+        with self.assertRaises(extract.MeasureError):
+            extract.noise(folder, Parameters())
+
     def test_settling_time_constant(self):
         print("extract: time constant and residue of an exponential step")
         tau, step, length = 100e-9, 0.2, 1.9e-6

@@ -75,7 +75,8 @@ Rows still open, with their best figures and reasons, are in `signoff/pending`, 
 ## Set-up
 
 The project needs the `signoff` sign-off command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (which
-makes the kit's PCells for the layout), Python 3 with NumPy and gdstk, and GNU make. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+makes the kit's PCells for the layout), Icarus Verilog, Yosys and OpenROAD with the stock flow under `$FLOW_HOME` (the
+decimator), Python 3 with NumPy, gdstk and matplotlib (the datasheet's plots), and GNU make. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
 ```
@@ -83,7 +84,8 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` regenerates the gm/ID tables, runs the unit tests of the measurements, draws the first integrator and
+`make test` regenerates the gm/ID tables, runs the unit tests of the measurements and the model, the decimator's
+testbenches, draws the first integrator and
 runs `signoff run` whole on signoff/suwara.toml and signoff/integrator1.toml. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Use
@@ -95,7 +97,8 @@ runs `signoff run` whole on signoff/suwara.toml and signoff/integrator1.toml. CI
 | `make gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners (build/gmid_tables.csv) |
 | `make layout` | the drawn first integrator, build/gds/integrator1.gds |
 | `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.md) |
-| `make decimator` | the decimator's Icarus testbenches: self-check against their own Python sinc3, and the reset test |
+| `make decimator` | the decimator's Icarus testbenches on test bitstreams against the model's sinc3, and the reset test |
+| `make datasheet RUN_NAME="CI run of commit X"` | the datasheet's plots from the last signoff run (doc/plots) |
 | `make test` | everything that CI runs |
 
 ## Blocks
@@ -128,10 +131,25 @@ network's. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk dou
 | clockgen_long | clock generator with its loads, 1000 cycles with the dc run's options | `cycles_run` |
 | startup_dip | bias with its loads | `error_pct`, the bias current error 20 us after the supply returns from a 5 us dip to 0.3 V |
 | quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns` and `idd_ua` |
+| model (command) | integrator1, int2_net, ota, cmfb, bias | `sndr_db` and `sndr_plain_db` of the model for a -6 dBFS tone, `cds_benefit_db`, `noise_estimate_uv` |
+| agreement (command) | modulator | `rms_error_pct`, the model's RMS x1 against the transistors' over the dc run, from the same start; `ideal_error_fs`, the ideal loop's mean error over the same window |
+| decimator (command, no corners) | rtl/sinc3_decimator.sv | `failures` against the model's sinc3 of the model's bitstreams, and `unknown_outputs` after reset |
+| flow (command, no corners) | rtl/sinc3_decimator.sv | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `power_uw` from the stock OpenROAD flow |
 
 The locked rows of the specification hold the dc, ota, settle and startup figures. The project adds its own rows:
 hold_slope and cds_residual (the holding CDS at work on transistors), dc_start, startup_dip, and the clock generator
-and quantizer rows. `benches/measure.py` computes the settle, stability and bitstream figures from what the decks write, and
+and quantizer rows.
+
+The model (model/) runs the loop equations with the holding CDS written out phase by phase, or a plain integrator on
+the same OTA. At each corner it first simulates the blocks through the corner's netlist: the first integrator walked
+over its output range (model/decks/integrator1_walk.sp), which gives the first OTA's DC curve, the hold, the CDS
+residual and the settling, the second integrator walked the same way for the second OTA's curve, and the ota1 deck's
+.noise runs of the held phases, whose input-referred sum is the model's noise, an estimate. SNDR comes from a
+coherent, Hann-windowed FFT of 2^16 points of a -6 dBFS tone at 333 Hz, over every in-band bin outside the tone's
+five, DC included. `tests/test_model.py` checks the ideal loop against MOD2 theory, the FFT on tones of known SNR, the
+parameter file and the noise integration.
+
+`benches/measure.py` computes the settle, stability and bitstream figures from what the decks write, and
 `tests/test_measure.py` tests it on signals with known answers and on a linear OTA macromodel.
 
 The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a note in

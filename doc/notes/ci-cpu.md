@@ -33,6 +33,23 @@ The CI run of commit 0313043, which adds the decimator's testbenches and its flo
 4.5 minutes of the stock flow on 2 cores), took 7,811 s of CPU, user and system, in 19.1 minutes
 of wall time, with the same results for every whole-loop run.
 
+## With the model, the agreement bench and the decimator bench
+
+`bash .ci/run` on a clean clone of commit 585844a beside the locked limits, under `/usr/bin/time -v`,
+2026-12-24, which adds the model bench (three block simulations a corner), the agreement bench (the dc
+deck and the model's block simulations at each corner and input), the decimator bench and two faults:
+
+| Figure | Value |
+|---|---|
+| wall time | 27.5 min |
+| CPU, user and system, all processes | 10,666 s |
+| ngspice analysis time of the 26 whole-loop runs (dc, dc_start and the agreement bench's dc decks) | 7,505 s |
+
+Seven of the 26 whole-loop runs stopped early (30 to 176 s each). With all 26 through at the 334 to 407 s
+of those that went through, the whole run would take about 12,700 s, over the 12,000 s that a two-core
+machine allows. The agreement bench's dc decks took the same time points and Newton iterations as the dc
+bench's runs at the same corner and input, to the last one.
+
 ## Each whole-loop run
 
 From the run.log of each run of the CI run of b57013a (ngspice's rusage lines).

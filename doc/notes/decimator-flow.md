@@ -4,7 +4,7 @@ The sinc3 decimator (rtl/sinc3_decimator.sv) is checked by two Icarus testbenche
 
 ## Normal results
 
-The testbenches compare every word with a plain Python sinc3 of the same bits (tests/decimator/reference.py). Word m ends at input bit 128 m + 124, because the three integrator registers delay the stream by three bits. A window of all ones reads +2^21 from the fourth word on.
+The testbenches compare every word with the model's sinc3 of the same bits (model/sinc3.py, which tests/decimator/reference.py calls). The decimator bench of signoff/suwara.toml (`python3 -m model.decimator`) runs the same self-check on the ideal model's bitstreams for a -6 dBFS tone and for DC inputs of +0.25 FS and -0.25 FS, and on windows of all ones and all zeros. Word m ends at input bit 128 m + 124, because the three integrator registers delay the stream by three bits. A window of all ones reads +2^21 from the fourth word on.
 
 | Case | Words | Failures |
 |---|---|---|
