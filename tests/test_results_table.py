@@ -35,6 +35,23 @@ class ResultsTable(unittest.TestCase):
         text = results_table.table(["sndr"], {"sndr": {"min": 74}}, [("extracted", values)])
         self.assertIn("| sndr | at least 74 | extracted | 76.1 dB | no figure |", text)
 
+    def test_runs_of_a_stopped_row(self):
+        print("results_table: dc and agreement figures from their run folders, the worst of both inputs")
+        spec = self.folder / "spec"
+        for run, text in (("tt_dcin_0.25", "error_fs = 0.004\n"), ("tt_dcin_-0.25", "error_fs = 0.009\n"),
+                          ("tt_dcin_0.25_sample_1", "error_fs = 0.002\n"), ("slow_cold_dcin_0.25", "")):
+            (spec / "dc" / run).mkdir(parents=True)
+            (spec / "dc" / run / "post.log").write_text(text)
+        (spec / "agreement" / "fast_hot_dcin_0.25").mkdir(parents=True)
+        (spec / "agreement" / "fast_hot_dcin_0.25" / "command.log").write_text("rms_error_pct = 52.0\n")
+        values = results_table.read_runs(spec, {})
+        self.assertEqual(results_table.cell(values["dc"]["tt"], {"max": 0.03}), "0.009 FS")
+        self.assertEqual(results_table.cell(values["dc_mismatch"]["tt"], {"max": 0.03}), "0.002 FS")
+        self.assertNotIn("slow_cold", values["dc"])
+        self.assertEqual(results_table.cell(values["agreement"]["fast_hot"], {"max": 10}), "52 %")
+        with self.assertRaises(results_table.TableError):
+            results_table.read_runs(self.folder / "none", {})
+
     def test_missing_and_garbled(self):
         with self.assertRaises(results_table.TableError):
             results_table.read_values(self.folder / "none.csv")

@@ -22,53 +22,49 @@ input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 
 ## Results
 
 The first integrator is drawn (layout/integrator1.py) and simulated from its extracted netlist in every bench that
-holds it. Every other leaf is its schematic (transistor level with estimated wire loads), and the model is not built
-yet.
+holds it. Every other leaf is its schematic (transistor level with estimated wire loads). The SNDR rows come from the
+behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
+from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
 
-The figures are from `bash .ci/run` on a clean clone of commit b57013a beside the locked limits, 2026-12-23, which
-ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN) and signoff/integrator1.toml (SIGNOFF PASS). Each is the
-worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise. For the rows on
-the first integrator, the schematic column gives the figure of the CI run of commit 3d5a93b, whose first integrator
-was the same circuit on its schematic.
+The extracted figures are from `bash .ci/run` on a clean clone of commit 9f78499 beside the locked limits, 2026-12-24,
+which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN) and signoff/integrator1.toml (SIGNOFF PASS). The
+schematic figures are from `signoff sim` of the same source with integrator1 from its schematic, 2026-12-24 (the
+datasheet says which benches). Each is the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot)
+unless the row says otherwise.
 
-| Row | Limit | First integrator on its schematic (3d5a93b) | First integrator extracted (b57013a) | Status |
+| Row | Limit | First integrator on its schematic | First integrator extracted | Status |
 |---|---|---|---|---|
-| function_tt, bitstream mean error at tt | at most 0.03 FS | 0.0079 FS | 0.00018 FS | met |
-| dc, bitstream mean error | at most 0.03 FS | 0.0079 FS, four runs stop | 0.0086 FS (fast_hot) in the five runs that go through; three runs stop | open |
-| dc_mismatch | at most 0.03 FS | 0.0231 FS, four runs stop | 0.0077 FS in the seven samples that go through; one run stops | open |
-| power | at most 25 uW | 17.64 uW | 17.73 uW (tt) | met |
+| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00018 FS | met |
+| dc, bitstream mean error | at most 0.03 FS | 0.0079 FS, three runs stop | 0.0086 FS (fast_hot) in the five runs that go through; three runs stop | open |
+| dc_mismatch | at most 0.03 FS | | 0.0077 FS in the seven samples that go through; one run stops | open |
+| power | at most 25 uW | | 17.73 uW (tt) | met |
+| sndr (model) | at least 74 dB | 77.9 dB (fast_hot) | 77.1 dB (fast_hot) | met |
+| sndr_goal (model, stretch) | at least 77 dB | 77.9 dB | 77.1 dB | printed, met |
+| cds_benefit (model, stretch) | at least 10 dB | -1.8 dB (tt) | -3.0 dB (slow_hot) | printed, missed |
+| agreement | at most 10 % | | 5.5 % at tt and slow_hot, 56 % at fast_hot; three runs stop | open |
 | ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.8 dB (slow_cold) | met |
-| ota1_pm | at least 60 deg | 89.6 deg (fast_hot) | 89.6 deg (fast_hot) | met |
-| ota1_cm_pm | at least 45 deg | 88.9 deg (fast_hot) | 89.9 deg (fast_hot) | met |
-| settle, with the bias block | at most 1.6 us | 1.27 us (slow_cold) | 1.35 us (slow_cold) | met |
-| settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.14 us (slow_hot) | met |
-| hold_slope (project row) | at most 1 % | 0.40 % (slow_hot) | 0.42 % (slow_hot) | met |
-| cds_residual (project row) | at most 0.2 | 0.161 (fast_hot) | 0.161 (slow_cold) | met |
-| dc_start (project row) | at most 0.03 FS | both runs stop | 0.00019 FS (tt) | met |
+| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 89.9 deg (fast_hot) | met |
+| settle, with the bias block | at most 1.6 us | 1.22 us (slow_cold) | 1.35 us (slow_cold) | met |
+| settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.15 us (slow_hot) | met |
+| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.39 %, 0.157 | 0.42 %, 0.161 | met |
+| dc_start (project row) | at most 0.03 FS | | 0.00019 FS (tt) | met |
 | ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 87.1 deg, 83.2 deg (fast_hot) | met |
-| startup, startup_mismatch | at most 5 % | | 0.00001 % (8 samples at tt) | met |
-| startup_dip (project row) | at most 5 % | | 0 % | met |
-| clock_gap, clock_early (project rows) | at least 5 ns, 2 ns | | 12.9 ns (fast_hot), 4.17 ns (tt) | met |
-| clock_pc_after_p1, clock_pc_after_p2 (project rows) | at least 1 ns, 0 ns | | 2.82 ns, 0.14 ns (fast_hot) | met |
-| clock_current (project row) | at most 1 uA | | 0.64 uA (tt) | met |
-| clock_cycles (project row) | at least 1000 | | 1000 cycles at every corner | met |
-| quantizer_decisions, quantizer_timing (project rows) | 0 wrong, at least 0 ns | | 0 wrong, 6.55 ns (fast_hot) | met |
-| quantizer_current (project row) | at most 0.5 uA | | 0.051 uA (tt) | met |
-| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, match, 1595 fF of wiring | met |
-| flow_setup, flow_hold (decimator, slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns (fast), CI run of 0313043 | met |
-| flow_routing | 0 violations | | 0, CI run of 0313043 | met |
-| decimator_power (stretch, no limit) | | | 7.38 uW at typical, CI run of 0313043 | printed |
-| decimator, decimator_reset | 0 words, 0 samples | | 0 failures and 0 unknown outputs in the testbenches' own checks (`make decimator`); the rows wait for the model's bitstream | open |
-| sndr, agreement | | | the model is not built yet | open |
+| startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
+| clock and quantizer rows (project rows) | | | all met, clock gap 12.85 ns (fast_hot), 1000 cycles at every corner | met |
+| decimator, decimator_reset | 0 words, 0 samples | | 0 failures, 0 unknown outputs | met |
+| flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns | met |
+| flow_routing | 0 violations | | 0 | met |
+| decimator_power (stretch, no limit) | | | 7.38 uW at typical | printed |
+| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, 85 devices and 24 ports match, 1595 fF of wiring | met |
 
 "Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure.
-doc/notes has what was seen and tried (the whole-loop run stops, clock generator delays, whole-loop stops after the
-clock generator redesign, whole-loop stops at the latch tail). The tt dc run takes 378 s of CPU, over the 4 minutes
-that the architecture asks for (doc/notes, run time of the whole-loop dc run). The whole CI run took 7,327 s of CPU
-in 20.3 minutes, and the CI run of 0313043, which adds the decimator's flow, 7,811 s in 19.1 minutes (doc/notes,
-CPU of a CI run). Both planted faults are caught in the same run: the start-up fault
-(tests/faults/bias_startup.patch) fails the startup row and the layout fault (tests/faults/integrator1_ch_on_n.patch)
-fails LVS. The crossings are recorded in doc/crossings.md.
+doc/notes has what was seen and tried for the stops, for the wrong decisions at fast_hot that the agreement row shows,
+and for the noise estimate. All four planted faults are caught in the same CI run: the start-up fault fails the startup
+row, the layout fault fails LVS, the model fault (the OTA's PMOS cascode bias diode with its width and length swapped)
+fails the sndr row, and the logic fault (a comb register left out of the reset) fails decimator_reset. The CI run of commit
+896522c, with the same circuits, benches and model, took 10,523 s of CPU in 28.8 minutes on eight cores (doc/notes, CPU
+of a CI run). The crossings are recorded
+in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 

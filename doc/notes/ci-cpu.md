@@ -50,6 +50,21 @@ of those that went through, the whole run would take about 12,700 s, over the 12
 machine allows. The agreement bench's dc decks took the same time points and Newton iterations as the dc
 bench's runs at the same corner and input, to the last one.
 
+## With the noise estimate from the capacitors' charge
+
+| Run | CPU, user and system | Wall time | Note |
+|---|---|---|---|
+| CI run of commit 896522c | 10,523 s | 28.8 min | alone on the machine |
+| CI run of commit 9c1c05d (guard rings, taken out again) | 9,888 s | 25.7 min | 13 of the 26 whole-loop runs stopped early |
+| CI run of commit 9f78499 | 12,471 s | 43.5 min | four runs of the schematic shared the machine for most of it |
+
+Commits 896522c and 9f78499 hold the same circuits, benches and model, and their whole-loop runs took the
+same time points and Newton iterations, run by run. The 9f78499 run shared the eight cores with up to
+eight further ngspice runs, which raised the CPU time of each whole-loop run by about 65% (the tt dc run at
++0.25 FS took 575 s against 344 s), so its CPU figure is not the one to hold against the budget. The
+896522c figure is, and it leaves 1,477 s of the 12,000 s. Seven of its 26 whole-loop runs stop early,
+so with every one through it would be about 12,700 s.
+
 ## Each whole-loop run
 
 From the run.log of each run of the CI run of b57013a (ngspice's rusage lines).
