@@ -28,12 +28,10 @@ def corner_value(name, default=None):
     return float(value)
 
 
-def block_parameters(folder):
+def block_parameters(folder, with_noise=True):
     """Simulate the blocks at this corner and turn their data into the model's parameters."""
     walk1 = blocks.simulate("model/decks/integrator1_walk.sp", "integrator1_walk", outputs=["integrator1_walk.txt"])
     walk2 = blocks.simulate("model/decks/integrator2_walk.sp", "integrator2_walk", outputs=["integrator2_walk.txt"])
-    noise = blocks.simulate("benches/ota1.sp", "ota1_noise", params={"noise": 1},
-                            outputs=["noise_p1_cs1.txt", "noise_p1_ccds.txt", "noise_p2_cs1.txt", "noise_p2_x.txt"])
     found = parameters.Parameters(corner=os.environ.get("SIGNOFF_CORNER", "unknown"))
     found.vref = corner_value("vrefp") - corner_value("vrefn")
     for name, value in {**extract.integrator1(walk1 / "integrator1_walk.txt"),
@@ -42,9 +40,14 @@ def block_parameters(folder):
             found.notes.update(value)
         else:
             setattr(found, name, value)
-    found.noise_rms, found.noise_plain_rms, notes = extract.noise(noise, found)
-    found.notes.update(notes)
-    found.notes["noise_label"] = "estimate from .noise of the held phases"
+    if with_noise:
+        noise = blocks.simulate("benches/ota1.sp", "ota1_noise", params={"noise": 1},
+                                outputs=["noise_p1_cs1.txt", "noise_p1_ccds.txt", "noise_p2_cs1.txt", "noise_p2_x.txt"])
+        found.noise_rms, found.noise_plain_rms, notes = extract.noise(noise, found)
+        found.notes.update(notes)
+        found.notes["noise_label"] = "estimate from .noise of the held phases"
+    else:
+        found.notes["noise_label"] = "not simulated"
     found.notes["kt_over_cs1_uv"] = extract.kt_over_c(found.cs1, corner_value("temp")) * 1e6
     parameters.save(found, Path(folder) / "parameters.json")
     return parameters.load(Path(folder) / "parameters.json")
@@ -85,7 +88,10 @@ def slope_gain(outputs, inputs):
 def agreement_bench(folder):
     """RMS x1 of the model against the transistors' over the dc run's 256 cycles, from the same start."""
     dcin = corner_value("dcin")
-    found = block_parameters(folder)
+
+    # Run the model without noise, as the transistors run: ngspice's devices are silent in transient, and
+    # noise of 0.2 mV a sample changes about a fifth of the bits of 256 cycles and the RMS x1 by 1 to 2%.
+    found = block_parameters(folder, with_noise=False)
     header, netlist, base = blocks.environment()
     deck = blocks.simulate("benches/dc.sp", "dc", params={"dcin": dcin}, outputs=["x1.txt"])
     time, waves = extract.measure.read_wrdata(deck / "x1.txt", ["x1", "x2", "p2"])
