@@ -26,7 +26,7 @@ holds it. Every other leaf is its schematic (transistor level with estimated wir
 behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
 from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
 
-The extracted figures are from `bash .ci/run` on a clean clone of commit 9f78499 beside the locked limits, 2026-12-24,
+The extracted figures are from `bash .ci/run` on a clean clone of commit ed5096f beside the locked limits, 2026-12-24,
 which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN) and signoff/integrator1.toml (SIGNOFF PASS). The
 schematic figures are from `signoff sim` of the same source with integrator1 from its schematic, 2026-12-24 (the
 datasheet says which benches). Each is the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot)
@@ -41,7 +41,7 @@ unless the row says otherwise.
 | sndr (model) | at least 74 dB | 77.9 dB (fast_hot) | 77.1 dB (fast_hot) | met |
 | sndr_goal (model, stretch) | at least 77 dB | 77.9 dB | 77.1 dB | printed, met |
 | cds_benefit (model, stretch) | at least 10 dB | -1.8 dB (tt) | -3.0 dB (slow_hot) | printed, missed |
-| agreement | at most 10 % | | 5.5 % at tt and slow_hot, 56 % at fast_hot; three runs stop | open |
+| agreement | at most 10 % | | 4.5 % at tt, 8.8 % at slow_hot, 57 % at fast_hot; three runs stop | open |
 | ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.8 dB (slow_cold) | met |
 | ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 89.9 deg (fast_hot) | met |
 | settle, with the bias block | at most 1.6 us | 1.22 us (slow_cold) | 1.35 us (slow_cold) | met |
@@ -62,8 +62,7 @@ doc/notes has what was seen and tried for the stops, for the wrong decisions at 
 and for the noise estimate. All four planted faults are caught in the same CI run: the start-up fault fails the startup
 row, the layout fault fails LVS, the model fault (the OTA's PMOS cascode bias diode with its width and length swapped)
 fails the sndr row, and the logic fault (a comb register left out of the reset) fails decimator_reset. The CI run of commit
-896522c, with the same circuits, benches and model, took 10,523 s of CPU in 28.8 minutes on eight cores (doc/notes, CPU
-of a CI run). The crossings are recorded
+ed5096f took 12,080 s of CPU in 31.1 minutes on eight cores, over the 12,000 s budget (doc/notes, CPU of a CI run). The crossings are recorded
 in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.

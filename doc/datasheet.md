@@ -1,9 +1,10 @@
 # Suwara datasheet
 
 Suwara is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for the readout
-channel of a microwatt sensor hub, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V. It samples at 256 kHz and
-gives at least 74 dB SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone. Its first integrator is a holding
-correlated-double-sampling (CDS) integrator, whose OTA runs on 6 uA. A sinc3 decimator by 128 in SystemVerilog turns
+channel of a microwatt sensor hub, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V. It samples at 256 kHz, and
+its behavioural model gives 77 dB or more SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone at every corner. Its
+first integrator is a holding correlated-double-sampling (CDS) integrator, whose OTA draws about 9 uA. The analog part
+draws 17.7 uW at 1.2 V and 27 C. A sinc3 decimator by 128 in SystemVerilog turns
 the bitstream into 23-bit words at 2 kHz.
 
 You supply the clock, the reference and the common mode. Full scale is ±0.5 V differential, set by vrefp - vrefn.
@@ -92,7 +93,7 @@ tools/results_table.py from the values and run folders of the runs named below.
 | sndr_goal | at least 77 (stretch) | schematic | 78.69 dB | 79.25 dB | 78.93 dB | 77.9 dB |
 | cds_benefit | at least 10 (stretch) | extracted | -1.455 dB | -1.053 dB | -2.95 dB | -2.474 dB |
 | cds_benefit | at least 10 (stretch) | schematic | -1.832 dB | -1.584 dB | -0.6499 dB | -1.558 dB |
-| agreement | at most 10 | extracted | 5.152 % | no figure | 5.509 % | 56.33 % |
+| agreement | at most 10 | extracted | 4.524 % | no figure | 8.786 % | 56.7 % |
 | decimator | at most 0 | schematic, no drawn block | 0 words | tt only | tt only | tt only |
 | decimator_reset | at most 0 | schematic, no drawn block | 0 samples | tt only | tt only | tt only |
 | flow_setup | at least 0 | schematic, no drawn block | 3702 ns | tt only | tt only | tt only |
@@ -125,7 +126,7 @@ integrator1 has zero DRC errors and matches its schematic in LVS (85 devices and
 extracted wiring, in the same run.
 
 The extracted lines and the lines of blocks with no drawn layout come from `bash .ci/run` on a clean clone of commit
-9f78499, 2026-12-24, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml and SIGNOFF PASS for
+ed5096f, 2026-12-24, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml and SIGNOFF PASS for
 signoff/integrator1.toml. The schematic lines come from `signoff sim` of a copy of signoff/suwara.toml without the
 layout key of integrator1, on the same source, 2026-12-24: the settle, ota1 and model benches at the four corners, and
 the runs of the dc bench that ended before that run was stopped to free the machine (this run took its mismatch samples at
@@ -148,7 +149,7 @@ are listed with their figures in signoff/pending, and their causes and the attem
 
 ![Model output spectrum at the worst corner](plots/model_spectrum.png)
 
-*From the model, with its parameters from the block simulations of the CI run of commit 9f78499; its noise is an
+*From the model, with its parameters from the block simulations of the CI run of commit ed5096f; its noise is an
 estimate from .noise. Drawn by tools/datasheet_plots.py (`make datasheet`).*
 
 The spectrum is the model's, for a -6 dBFS tone at 333 Hz, at the corner with the lowest SNDR. Its in-band floor is set
@@ -170,7 +171,7 @@ remove. The stretch row cds_benefit is therefore printed below zero.
 
 ![First OTA gain against output at the four corners](plots/ota1_curve.png)
 
-*From the model bench's walk of the extracted first integrator, CI run of commit 9f78499.*
+*From the model bench's walk of the extracted first integrator, CI run of commit ed5096f.*
 
 The first OTA's incremental gain comes from its DC curve in its own feedback network, which the model bench reads from
 the first integrator walked over its output range, so it reads higher than the ota1 row, which is the small-signal gain
@@ -179,13 +180,13 @@ tone.
 
 ![Settling of the extracted first integrator](plots/settling.png)
 
-*From the settle bench on the extracted first integrator, CI run of commit 9f78499.*
+*From the settle bench on the extracted first integrator, CI run of commit ed5096f.*
 
 The step is 1.9 FS of u - v, larger than the loop takes, on the extracted first integrator with the bias block.
 
 ![Layout of integrator1](integrator1_layout.png)
 
-*Drawn by layout/picture.py from the layout that `make layout` writes at commit 9f78499.*
+*Drawn by layout/picture.py from the layout that `make layout` writes at commit ed5096f.*
 
 The drawn first integrator (layout/integrator1.py) holds the OTA, the CMFB and the holding CDS network in one cell of
 330.5 x 202.5 um. The input pair is common-centroid with dummies, and the capacitor units of Cs1, Cf1, Ch and Ccds sit in
@@ -197,7 +198,8 @@ every 12 um. Guard rings and interdigitated mirrors are not in this layout (see 
 | Item | State |
 |---|---|
 | dc, dc_mismatch | the runs that go through meet the limit (0.0086 FS at worst); three corner runs and one sample stop |
-| agreement | met at tt and slow_hot (5.5% at worst), 56% at fast_hot from wrong decisions of the long runs |
+| agreement | met at tt and slow_hot (8.8% at worst), 57% at fast_hot from wrong decisions of the long runs |
 | run time of the long runs | 334 to 407 s of CPU each, over the 4 minutes that the architecture asks for |
+| CPU of a CI run | 12,080 s in the CI run of ed5096f, over the 12,000 s that a two-core machine allows |
 | settling at 0.7 times the bias current | 1.38 us at slow_cold and 1.48 us at slow_hot, over the 1.3 us budget; the row's 1.6 us is met |
 | layout matching | no guard rings and no interdigitated mirrors in the drawn cell; a version with both moved the stops of the long runs and was taken out again |

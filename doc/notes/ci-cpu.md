@@ -54,16 +54,24 @@ bench's runs at the same corner and input, to the last one.
 
 | Run | CPU, user and system | Wall time | Note |
 |---|---|---|---|
-| CI run of commit 896522c | 10,523 s | 28.8 min | alone on the machine |
+| CI run of commit 896522c | 10,523 s | 28.8 min | a layout job of up to two cores ran beside it |
 | CI run of commit 9c1c05d (guard rings, taken out again) | 9,888 s | 25.7 min | 13 of the 26 whole-loop runs stopped early |
 | CI run of commit 9f78499 | 12,471 s | 43.5 min | four runs of the schematic shared the machine for most of it |
+| CI run of commit 07d2da6 | 12,044 s | 31.6 min | alone on the machine |
+| CI run of commit ed5096f | 12,080 s | 31.1 min | alone; the agreement bench no longer runs .noise |
 
 Commits 896522c and 9f78499 hold the same circuits, benches and model, and their whole-loop runs took the
 same time points and Newton iterations, run by run. The 9f78499 run shared the eight cores with up to
 eight further ngspice runs, which raised the CPU time of each whole-loop run by about 65% (the tt dc run at
 +0.25 FS took 575 s against 344 s), so its CPU figure is not the one to hold against the budget. The
-896522c figure is, and it leaves 1,477 s of the 12,000 s. Seven of its 26 whole-loop runs stop early,
-so with every one through it would be about 12,700 s.
+last runs of the same whole-loop decks on the same machine took 8,152 s (07d2da6) and 8,353 s (ed5096f)
+against 7,505 s in the run of 585844a, the same time points and iterations at up to 11% more CPU, so the
+machine's speed moves a whole CI run by about 1,000 s. Leaving the .noise runs out of the agreement bench
+saved about 140 s, which that spread hid. The last CI run is over the budget by 80 s, and seven of its 26
+whole-loop runs stop early, so with every one through it would be about 14,000 s. The cuts that remain
+need a change of the long runs (fewer devices switching in each cycle, or fewer time points a cycle),
+which moves their stops, or fewer cases of the project's own rows (clockgen_long takes about 1,350 s,
+dc_start about 880 s). This item stands in signoff/pending as ci-cpu.
 
 ## Each whole-loop run
 
