@@ -84,13 +84,11 @@ def compose(deck, folder, header, netlist, params=None):
             kept.append(line)
         if dropping and ENDS.match(line):
             dropping = False
-    params = dict(params or {})
+    params = params or {}
     for index, line in enumerate(kept):
         if PARAM.match(line):
             for name, value in params.items():
-                line, count = re.subn(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
-                if count:
-                    params[name] = value
+                line = re.sub(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
             kept[index] = line
         if flat:
             kept[index] = PROBE.sub(lambda match: match.group(1) + match.group(2).replace(".", "_"), kept[index])
