@@ -41,14 +41,16 @@ xload doutb dout vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(dout) v(xmod.p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vsup)
+save v(dout) v(xmod.p2) v(xmod.pc) v(xmod.xquant.set) v(xmod.xquant.reset) v(xmod.xquant.v) v(xmod.xquant.vb) v(xmod.xquant.sump) v(xmod.xquant.sumn) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vinp) v(vinn) v(vrefp) v(vrefn) i(vsup)
 run
-let vindiff = v(vinp) - v(vinn)
-let vrefdiff = v(vrefp) - v(vrefn)
+let store = v(xmod.xquant.v) - v(xmod.xquant.vb)
+let sum = v(xmod.xquant.sump) - v(xmod.xquant.sumn)
+let common = (v(xmod.xquant.sump) + v(xmod.xquant.sumn)) / 2
 let x1 = v(xmod.x1p) - v(xmod.x1n)
 let x2 = v(xmod.x2p) - v(xmod.x2n)
-wrdata dc.txt v(dout) v(xmod.p2) vindiff vrefdiff
-wrdata x1.txt x1 x2 v(xmod.p2)
+let vindiff = v(vinp) - v(vinn)
+let vrefdiff = v(vrefp) - v(vrefn)
+wrdata loop.txt v(dout) v(xmod.p2) v(xmod.pc) v(xmod.xquant.set) v(xmod.xquant.reset) store sum common x1 x2 vindiff vrefdiff
 rusage totiter traniter tranpoints trancuriters time
 * quit here, or batch mode runs the whole transient a second time after the control section
 quit

@@ -11,10 +11,15 @@ import numpy as np
 SETTLE_BAND = 1e-3
 SETTLE_COLUMNS = ["x1", "xres", "nres", "p1e", "p2", "p2e"]
 BITSTREAM_COLUMNS = ["dout", "p2", "vin", "vref"]
+LOOP_COLUMNS = ["dout", "p2", "pc", "set", "reset", "store", "sum", "common", "x1", "x2", "vin", "vref"]
 STABILITY_COLUMNS = ["outp", "outn", "ivinjp", "ivinjn", "inp", "inn", "cmc", "ivinjc"]
 GAIN_FREQUENCY = 10.0
 SKIP_CYCLES = 32
 MEAN_CYCLES = 256
+
+# Adder sum read 1 ns before pc's rise: the adder is isolated by then (p1 falls at least 1 ns before pc
+# rises), and at pc's rise itself the latch's kickback moves it by up to tens of mV
+SUM_LEAD = 1e-9
 
 
 class MeasureError(Exception):
@@ -257,26 +262,173 @@ def bitstream(time, waves, skip=SKIP_CYCLES, count=MEAN_CYCLES):
     return {"bit_mean": mean, "input_fs": dcin, "error_fs": abs(mean - dcin)}
 
 
+# The loop's own decisions in a long run
+
+def crossing_index(wave, level, rising):
+    """Indices i at which wave crosses level between samples i and i + 1, one for each time crossings gives."""
+    above = wave > level
+    if rising:
+        return np.nonzero(~above[:-1] & above[1:])[0]
+    return np.nonzero(above[:-1] & ~above[1:])[0]
+
+
+def hold(time, waves, rise, read, level):
+    """The StrongARM's decision in one cycle and whether the store held it.
+
+    The latch has decided at the first accepted point after pc's rise (sample index rise) at which set or
+    reset, both low in reset, is above level; the decision is +1 where set is the higher. From the first
+    point at which the store (v - vb) has that sign, it must keep it at every point up to the time read,
+    the end of p2. Returns the decision (0 where the latch never decides before read) and whether it
+    was held, each point judged alone, since a flip can share one time step with pc's fall and p2's rise."""
+    last = int(np.searchsorted(time, read, "right"))
+    span = slice(rise + 1, last)
+    setting, resetting, store = waves["set"][span], waves["reset"][span], waves["store"][span]
+    decided = np.nonzero(np.maximum(setting, resetting) > level)[0]
+    if not len(decided):
+        return 0, False
+    first = decided[0]
+    decision = 1 if setting[first] > resetting[first] else -1
+    taken = np.nonzero(np.sign(store[first:]) == decision)[0]
+    if not len(taken):
+        return decision, False
+    return decision, bool(np.all(np.sign(store[first + taken[0]:]) == decision))
+
+
+def cycle_table(time, waves):
+    """Per-cycle arrays of a loop run (LOOP_COLUMNS), one entry per p2 fall with a pc rise after the
+    previous p2 fall:
+
+    index     the p2 fall's index in the run (the bitstream's cycle number, for its skip)
+    p2_end    p2's fall
+    bit       +1 or -1, dout 2 ns before p2 falls, read as bitstream reads it
+    x1, x2    the integrator outputs at the same time (V)
+    pc_rise   pc's rise
+    sum       the latch input sump - sumn as pc rises, SUM_LEAD before its crossing (V)
+    common    the latch input's common mode at the same time (V)
+    decision  the StrongARM's decision, +1, -1, or 0 where it never decided
+    held      whether the store took the decision and kept it up to the bit's reading (hold)"""
+    level = logic_level([waves["p2"]])
+    pc_level = logic_level([waves["pc"]])
+    p2_fall = crossings(time, waves["p2"], level, False)
+    rise = crossings(time, waves["pc"], pc_level, True)
+    rise_index = crossing_index(waves["pc"], pc_level, True)
+    rows = []
+    previous = -np.inf
+    for index, end in enumerate(p2_fall):
+        first, last = np.searchsorted(rise, previous, "right"), np.searchsorted(rise, end, "left")
+        previous = end
+        if first == last:
+            continue
+        if last - first > 1:
+            raise MeasureError(f"cycle {index} (p2 falls at {end * 1e6:.4f} us) has {last - first} pc rises")
+        decision, held = hold(time, waves, rise_index[first], end - 2e-9, level)
+        rows.append((index, end, rise[first], decision, held))
+    if not rows:
+        raise MeasureError(f"none of the {len(p2_fall)} p2 phases has a pc rise before it")
+    index, p2_end, pc_rise, decision, held = (np.array(column) for column in zip(*rows))
+    read = p2_end - 2e-9
+    return {
+        "index": index.astype(int),
+        "p2_end": p2_end,
+        "bit": np.where(at(time, waves["dout"], read) > level, 1, -1),
+        "x1": at(time, waves["x1"], read),
+        "x2": at(time, waves["x2"], read),
+        "pc_rise": pc_rise,
+        "sum": at(time, waves["sum"], pc_rise - SUM_LEAD),
+        "common": at(time, waves["common"], pc_rise - SUM_LEAD),
+        "decision": decision.astype(int),
+        "held": held.astype(bool),
+    }
+
+
+def judge(table, threshold, first=0, sign_from=0):
+    """Per-cycle judgement of the cycles whose index is first or later; threshold in V.
+
+    Hold: the store keeps the StrongARM's decision to the end of p2 and the bit read there is that
+    decision, in every cycle. Sign: the decision has the sign of the sum wherever abs(sum) is beyond
+    threshold; smaller sums are near-ties, exempt from this test alone. Cycles before sign_from (the
+    start-up, whose latch input common mode can be under the latch's range) are judged on the hold alone,
+    and only where the latch decides at all."""
+    if not threshold >= 0:
+        raise MeasureError(f"the near-tie threshold is {threshold} V")
+    keep = np.asarray(table["index"]) >= first
+    if not np.any(keep):
+        raise MeasureError(f"no cycles from index {first} on")
+    index = np.asarray(table["index"])[keep]
+    total = np.asarray(table["sum"], dtype=float)[keep]
+    decision = np.asarray(table["decision"])[keep]
+    undecided = decision == 0
+    outside = index < sign_from
+    dropped = (~np.asarray(table["held"], dtype=bool)[keep] | (decision != np.asarray(table["bit"])[keep])) & ~(undecided & outside)
+    tie = (np.abs(total) <= threshold) & ~outside
+    with_sum = ~undecided & (decision == np.sign(total))
+    against = ~tie & ~outside & ~with_sum
+    return {"index": index, "sum": total, "common": np.asarray(table["common"], dtype=float)[keep],
+            "wrong": dropped | against, "dropped": dropped, "against": against, "undecided": undecided,
+            "tie": tie, "with_sum": with_sum, "outside": outside}
+
+
+def decisions(table, threshold, first=0, sign_from=0):
+    """Figures of the loop's decisions in the cycles of a cycle table whose index is first or later
+    (judge gives the tests), with the near-ties and how each went."""
+    cycles = judge(table, threshold, first, sign_from)
+    tie = cycles["tie"]
+    signed = ~cycles["outside"]
+    margins = np.abs(cycles["sum"][~tie & signed])
+    return {
+        "wrong_decisions": int(np.sum(cycles["wrong"])),
+        "hold_failures": int(np.sum(cycles["dropped"])),
+        "sign_failures": int(np.sum(cycles["against"])),
+        "undecided": int(np.sum(cycles["undecided"])),
+        "near_ties": int(np.sum(tie)),
+        "near_ties_with_sum": int(np.sum(tie & cycles["with_sum"])),
+        "near_ties_against_sum": int(np.sum(tie & ~cycles["with_sum"])),
+        "start_cycles": int(np.sum(cycles["outside"])),
+        "cycles_checked": len(tie),
+        "threshold_mv": threshold * 1e3,
+        "least_margin_mv": float(np.min(margins)) * 1e3 if len(margins) else float("nan"),
+        "least_common_v": float(np.min(cycles["common"][signed])) if np.any(signed) else float("nan"),
+    }
+
+
+def wrong_cycles(table, threshold, first=0, sign_from=0):
+    """Indices (in the run) of the cycles that decisions counts as wrong."""
+    cycles = judge(table, threshold, first, sign_from)
+    return [int(index) for index in cycles["index"][cycles["wrong"]]]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["settle", "bitstream", "stability"])
+    parser.add_argument("what", choices=["settle", "bitstream", "stability", "decisions"])
     parser.add_argument("--data", help="the wrdata file, or the folder of the stability files (default: $SIGNOFF_DIR)")
     parser.add_argument("--walk", default="1:-1", help="p2 phases for the hold slope and residual, as FIRST:END")
+    parser.add_argument("--threshold-mv", type=float, help="decisions: the near-tie threshold on the latch input (mV)")
+    parser.add_argument("--first", type=int, default=0, help="decisions: the first cycle judged, as an index in the run")
+    parser.add_argument("--sign-from", type=int, default=0, help="decisions: the first cycle whose sign is judged, as an index in the run")
     args = parser.parse_args(argv)
+    if args.what == "decisions" and args.threshold_mv is None:
+        parser.error("decisions needs --threshold-mv")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    wrong = []
     try:
         if args.what == "settle":
             first, end = (int(word) if word else None for word in args.walk.split(":"))
             figures = settle(*read_wrdata(args.data or folder / "settle.txt", SETTLE_COLUMNS), slice(first, end))
         elif args.what == "stability":
             figures = stability(Path(args.data) if args.data else folder)
+        elif args.what == "decisions":
+            table = cycle_table(*read_wrdata(args.data or folder / "loop.txt", LOOP_COLUMNS))
+            figures = decisions(table, args.threshold_mv * 1e-3, args.first, args.sign_from)
+            wrong = wrong_cycles(table, args.threshold_mv * 1e-3, args.first, args.sign_from)
         else:
-            figures = bitstream(*read_wrdata(args.data or folder / "dc.txt", BITSTREAM_COLUMNS))
+            figures = bitstream(*read_wrdata(args.data or folder / "loop.txt", LOOP_COLUMNS))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if wrong:
+        print("wrong decisions in cycles " + " ".join(map(str, wrong)))
     return 0
 
 

@@ -23,6 +23,13 @@ Rx2p x2ps x2p 1k
 Vx2n x2ns 0 pwl(0 0.600000 3.92969u 0.600000 3.93069u 0.600000 7.83594u 0.600000 7.83694u 0.600000 11.74219u 0.600000 11.74319u 0.600000 15.64844u 0.600000 15.64944u 0.600000 19.55469u 0.600000 19.55569u 0.599500 23.46094u 0.599500 23.46194u 0.600500 27.36719u 0.600500 27.36819u 0.600000 31.27344u 0.600000 31.27444u 0.600000 35.17969u 0.600000 35.18069u 0.599500 39.08594u 0.599500 39.08694u 0.599500 42.99219u 0.599500 42.99319u 0.600900 46.89844u 0.600900 46.89944u 0.601100 50.80469u 0.601100 50.80569u 0.600000 54.71094u 0.600000 54.71194u 0.600000)
 Rx2n x2ns x2n 1k
 
+* offset search shift, differential on x1, in V
+* Current sources move x1p and x1n through their 1k source resistors. They add no node, so at zero
+* shift the cases run exactly as before.
+.param x1_shift=0
+Ix1p 0 x1p {0.5e-3 * x1_shift}
+Ix1n x1n 0 {0.5e-3 * x1_shift}
+
 Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb pc vddc 0 clockgen
 Xdut vinp vinn x1p x1n x2p x2n vcm pc p1 p1b p2 dout dp dn vddq 0 quantizer
 
@@ -45,7 +52,7 @@ Cdout dout 0 10f
 * reltol 1e-5: at 1e-4 the Newton tolerance on the latch nodes near 1 V is about 0.1 mV, the size of
 * the smallest latch inputs here, and two 1 mV x2 cases read wrong from that alone (see doc/notes).
 .options method=gear reltol=1e-5
-.save v(vddq) v(p1) v(p2) v(dout) v(xdut.set) v(xdut.reset) i(vddq)
+.save v(vddq) v(p1) v(p2) v(pc) v(dout) v(xdut.sump) v(xdut.sumn) v(xdut.set) v(xdut.reset) i(vddq)
 
 .control
 set num_threads=1
@@ -158,5 +165,72 @@ print wrong_decisions
 print sign_u_pos sign_u_neg sign_x1_pos sign_x1_neg sign_x2_pos sign_x2_neg
 print weight_x1_over_u6 weight_u10_over_x1 weight_x2_over_u3 weight_u5_over_x2 weight_x1_over_x2_1p8 weight_x2_2p2_over_x1
 print decision_ns decision_1mv_ns valid_before_p2_ns idd_ua
+
+* latch offset by bisection on the x1 shift
+* Each trial is a fresh run from 0 V with the shift held from the start, read in the first p2. The
+* run keeps its mismatch sample across alterparam and reset. The switches' turn-off charge follows the
+* signal and raises the gain from x1 to the latch input to about 1.4 at tt, not 8/13: a shift of
+* +-50 mV on x1 spans about +-70 mV there, and 11 halvings leave a bracket under 0.1 mV.
+* Keep the search state in the const plot, which every tran plot sees.
+setplot const
+let shift_low = -0.05
+let shift_high = 0.05
+let sum_low = 0
+let sum_high = 0
+let found_low = 0
+let found_high = 0
+let trial = 0
+repeat 13
+
+  * try both ends first, then the middle of the bracket
+  if trial eq 0
+    let shift = shift_low
+  else
+    if trial eq 1
+      let shift = shift_high
+    else
+      let shift = 0.5 * (shift_low + shift_high)
+    end
+  end
+
+  * run one cycle at this shift
+  alterparam x1_shift = $&shift
+  reset
+  tran 0.1n 3.95u 0 5n uic
+
+  * read the sum 1 ns before pc rises, and the decision in p2
+  let level = 0.5 * v(vddq)[0]
+  let sum_now = v(xdut.sump) - v(xdut.sumn)
+  meas tran pc_rise when v(pc)=$&level rise=1 td=2u
+  let sample_time = pc_rise - 1n
+  meas tran trial_sum find sum_now at=$&sample_time
+  meas tran trial_dout find v(dout) at=3.92969u
+
+  * narrow the bracket
+  if trial_dout gt level
+    let shift_high = shift
+    let sum_high = trial_sum
+    let found_high = 1
+    echo offset search: shift $&shift V, sum $&trial_sum V, v +1
+  else
+    let shift_low = shift
+    let sum_low = trial_sum
+    let found_low = 1
+    echo offset search: shift $&shift V, sum $&trial_sum V, v -1
+  end
+  destroy $curplot
+  let trial = trial + 1
+end
+
+* report the middle of the last bracket
+* Without both decisions over the range the bracket means nothing, so no figure is printed.
+if found_low * found_high gt 0
+  let latch_offset_mv = 500 * (sum_low + sum_high)
+  let bracket_mv = 1000 * (sum_high - sum_low)
+  echo offset search: last bracket $&bracket_mv mV wide at the latch input
+  print latch_offset_mv
+else
+  echo offset search: the decision did not change over x1 shifts of -50 to +50 mV, so there is no latch offset figure
+end
 .endc
 .end

@@ -238,3 +238,74 @@ copies of the run folders.
      - minor
      - A loop gain that falls through unity twice, with margins of about 31 and 58 deg in both orders.
      - unit test of the phase margin (two crossings).
+
+Review of the second landing and of the first long-run options
+----------------------------------------------------------------
+
+The second landing was read again as a design review, with its dc runs repeated on copies of their run folders, and
+so was a change of the long runs' options (chgtol 1e-16) that did not land. The rows below are the findings that the
+dc bench covers today. S2, S4, S7, S10 to S12 and the minor findings s1 to s3 are for the step control of the long
+runs and the layout's matching, and stand open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The long runs decided wrongly where the circuit does not: at fast_hot +0.25 FS the decision store flipped at
+       pc's fall inside one 0.5 ns step, x1 reached 196 mV RMS, and the dc row was still met.
+     - serious
+     - The dc bench judges every decision by value: the store must keep the StrongARM's decision at every accepted
+       point to the end of p2, with the bit read there equal to it, and the decision must have the sign of the
+       adder's sum outside a near-tie. The long runs' options are unchanged, so the flips are counted, not yet
+       removed.
+     - rows decisions, decisions_mismatch and decisions_start in CI, open in signoff/pending with their figures;
+       unit tests of the decision check.
+   * - S3
+     - The agreement bench ran the dc deck a second time at every corner and input, about 3,000 s of CPU.
+     - serious
+     - One command bench, benches/dc.py, runs the dc deck once and prints error_fs, power_uw, wrong_decisions and
+       the near-ties, and rms_error_pct with the model started from the transistors' x1 and x2 after 32 cycles.
+       The mismatch samples leave the model out. The agreement bench is gone, and the locked agreement row reads
+       dc.rms_error_pct.
+     - rows dc, dc_mismatch, dc_start and agreement in CI; the CI run's CPU in doc/notes (CPU of a CI run).
+   * - S5
+     - At +-0.25 FS the ideal loop meets 18 exact ties in 288 cycles, and breaking them the other way moves RMS x1
+       by 14%, so the agreement figure rested on chance.
+     - serious
+     - The model takes, at each corner, each integrator's charge gain and injection offset, OTA2's leak through
+       the capacitances of its summing node, the adder's weights as the latch sees them and the latch's offset,
+       from block simulations (model/decks), and the dc bench prints the near-ties of the transistors' run and of
+       the model's with the way each went.
+     - agreement row in CI; unit test of the model started from the state of the tt dc runs, a listed miss at
+       both inputs while those runs make wrong decisions.
+   * - S6
+     - chgtol 1e-16 alone took every dc and mismatch run through but stopped dc_start at tt, -0.25 FS, at
+       275.41 us, so a met row lost its figure and CI was red.
+     - serious
+     - The long runs keep their options (trapezoidal, reltol 1e-3, the default chgtol, 40 ns maximum step) while
+       the benches change. A change of those options lands only with a whole CI run on a clean clone, dc_start
+       included.
+     - the CI run of this change, with dc_start (doc/notes, CPU of a CI run).
+   * - S8
+     - A near-tie threshold taken from the nominal quantizer bench counts each mismatch sample's own latch offset
+       as a wrong decision.
+     - serious
+     - The quantizer bench finds the latch's offset at the adder's sum by bisection, and its mismatch samples give
+       the spread. In a mismatch sample the dc bench's threshold is the resolution plus the bound of the
+       latch_offset row plus four times the bound of the latch_offset_spread row; at a nominal corner it is the
+       resolution plus the offset of that corner's block simulation.
+     - rows latch_offset and latch_offset_spread; row decisions_mismatch.
+   * - S9
+     - Exempting near-ties whole, and reading the store at two instants, misses a flip at a near-tie and a store
+       that drops during p2 and recovers.
+     - serious
+     - The hold test applies in every cycle, near-ties included, at every accepted time point. The threshold
+       exempts only the sign test.
+     - unit tests of the decision check: a flip in the step of pc's fall and p2's rise, a flip inside a near-tie,
+       a store that drops in p2 and recovers, a near-tie decided against its sum.

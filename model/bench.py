@@ -1,4 +1,4 @@
-"""Model bench and agreement bench, run by signoff at each corner"""
+"""Model bench, run by signoff at each corner"""
 
 import argparse
 import math
@@ -17,8 +17,6 @@ LEVEL_DBFS = -6.0
 # Cycles before the record, so that the loop has left its start
 LEAD_CYCLES = 1024
 SEED = 1
-SKIP_CYCLES = 32
-MEAN_CYCLES = 256
 
 
 def corner_value(name, default=None):
@@ -28,18 +26,30 @@ def corner_value(name, default=None):
     return float(value)
 
 
-def block_parameters(folder, with_noise=True):
-    """Simulate the blocks at this corner and turn their data into the model's parameters."""
+def block_parameters(folder, with_noise=True, with_quantizer=None):
+    """Simulate the blocks at this corner and turn their data into the model's parameters.
+
+    with_quantizer: simulate the quantizer for the terms of its decision; by default wherever the
+    corner's netlist holds the quantizer and the clock generator (its deck needs their kit cells), and
+    elsewhere the latch input stays as drawn, which the notes say."""
     walk1 = blocks.simulate("model/decks/integrator1_walk.sp", "integrator1_walk", outputs=["integrator1_walk.txt"])
     walk2 = blocks.simulate("model/decks/integrator2_walk.sp", "integrator2_walk", outputs=["integrator2_walk.txt"])
+    charge1 = blocks.simulate("model/decks/integrator1_charge.sp", "integrator1_charge", outputs=["integrator1_charge.txt"])
     found = parameters.Parameters(corner=os.environ.get("SIGNOFF_CORNER", "unknown"))
     found.vref = corner_value("vrefp") - corner_value("vrefn")
-    for name, value in {**extract.integrator1(walk1 / "integrator1_walk.txt"),
-                        **extract.integrator2(walk2 / "integrator2_walk.txt")}.items():
-        if name == "notes":
-            found.notes.update(value)
-        else:
-            setattr(found, name, value)
+    take(found, {**extract.integrator1(walk1 / "integrator1_walk.txt"), **extract.integrator2(walk2 / "integrator2_walk.txt")})
+    take(found, extract.first_charge(charge1 / "integrator1_charge.txt", found))
+    take(found, extract.second_charge(walk2 / "integrator2_walk.txt", found))
+    if with_quantizer is None:
+        cells, _ = blocks.netlist_cells(blocks.environment()[1])
+        with_quantizer = {"quantizer", "clockgen"} <= cells
+    if with_quantizer:
+        ties = blocks.simulate("model/decks/quantizer_ties.sp", "quantizer_ties", outputs=["quantizer_ties.txt"])
+        take(found, extract.quantizer(ties / "quantizer_ties.txt"))
+        found.notes["latch_input_label"] = "from the quantizer's cases"
+    else:
+        print("model: the netlist holds no quantizer and clock generator, so the latch input stays as drawn", flush=True)
+        found.notes["latch_input_label"] = "as drawn: the quantizer not simulated"
     if with_noise:
         noise = blocks.simulate("benches/ota1.sp", "ota1_noise", params={"noise": 1},
                                 outputs=["noise_p1_cs1.txt", "noise_p1_ccds.txt", "noise_p2_cs1.txt", "noise_p2_x.txt"])
@@ -51,6 +61,15 @@ def block_parameters(folder, with_noise=True):
     found.notes["kt_over_cs1_uv"] = extract.kt_over_c(found.cs1, corner_value("temp")) * 1e6
     parameters.save(found, Path(folder) / "parameters.json")
     return parameters.load(Path(folder) / "parameters.json")
+
+
+def take(found, values):
+    """Set the parameters that one extraction gave, and add its notes."""
+    for name, value in values.items():
+        if name == "notes":
+            found.notes.update(value)
+        else:
+            setattr(found, name, value)
 
 
 def sndr(found, mode, level_dbfs=LEVEL_DBFS, seed=SEED):
@@ -71,6 +90,8 @@ def model_bench(folder):
         "sndr_db": holding,
         "sndr_plain_db": plain,
         "cds_benefit_db": holding - plain,
+        # The DC term of the tone's record, input-referred, which the SNDR leaves out
+        "offset_uv": spectrum.dc_offset(run.bits[LEAD_CYCLES:]) * found.vref * 1e6,
         "noise_estimate_uv": found.noise_rms / math.sqrt(spectrum.OSR) * 1e6,
         "ota1_gain_db": 20 * math.log10(slope_gain(found.ota1_out, found.ota1_in)),
         "x1_peak_mv": float(np.max(np.abs(run.x1))) * 1e3,
@@ -85,52 +106,15 @@ def slope_gain(outputs, inputs):
     return math.inf if slope == 0 else abs(1 / slope)
 
 
-def agreement_bench(folder):
-    """RMS x1 of the model against the transistors' over the dc run's 256 cycles, from the same start."""
-    dcin = corner_value("dcin")
-
-    # Run the model without noise, as the transistors run: ngspice's devices are silent in transient, and
-    # noise of 0.2 mV a sample changes about a fifth of the bits of 256 cycles and the RMS x1 by 1 to 2%.
-    found = block_parameters(folder, with_noise=False)
-    header, netlist, base = blocks.environment()
-    deck = blocks.simulate("benches/dc.sp", "dc", params={"dcin": dcin}, outputs=["x1.txt"])
-    time, waves = extract.measure.read_wrdata(deck / "x1.txt", ["x1", "x2", "p2"])
-    level = extract.measure.logic_level([waves["p2"]])
-    ends = extract.measure.crossings(time, waves["p2"], level, False) - 2e-9
-    if len(ends) < SKIP_CYCLES + MEAN_CYCLES:
-        raise extract.MeasureError(f"only {len(ends)} cycles in the dc run, {SKIP_CYCLES + MEAN_CYCLES} needed")
-    x1 = extract.measure.at(time, waves["x1"], ends)
-    x2 = extract.measure.at(time, waves["x2"], ends)
-    window = slice(SKIP_CYCLES, SKIP_CYCLES + MEAN_CYCLES)
-    transistors = float(np.sqrt(np.mean(x1[window] ** 2)))
-
-    inputs = np.full(MEAN_CYCLES, dcin * found.vref)
-    run = loop.simulate(found, inputs, seed=SEED, x1_start=x1[SKIP_CYCLES - 1], x2_start=x2[SKIP_CYCLES - 1])
-    model = float(np.sqrt(np.mean(run.x1 ** 2)))
-    if transistors <= 0:
-        raise extract.MeasureError("the transistors' x1 is zero")
-
-    # Floor of the dc row: the ideal loop's mean error over the same window from the same start
-    ideal = parameters.Parameters(vref=found.vref)
-    floor = loop.simulate(ideal, inputs, x1_start=x1[SKIP_CYCLES - 1], x2_start=x2[SKIP_CYCLES - 1])
-    return {
-        "rms_error_pct": abs(model - transistors) / transistors * 100,
-        "rms_x1_model_mv": model * 1e3,
-        "rms_x1_transistors_mv": transistors * 1e3,
-        "model_error_fs": abs(float(np.mean(run.bits)) - dcin),
-        "ideal_error_fs": abs(float(np.mean(floor.bits)) - dcin),
-    }
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["model", "agreement"])
+    parser.add_argument("what", choices=["model"])
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", ""))
         if not os.environ.get("SIGNOFF_DIR"):
             raise blocks.BlockError("SIGNOFF_DIR not set: run this through signoff")
-        figures = model_bench(folder) if args.what == "model" else agreement_bench(folder)
+        figures = model_bench(folder)
     except (blocks.BlockError, extract.MeasureError, parameters.ParameterError, spectrum.SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -68,7 +68,7 @@ def inline(path, seen=()):
     return lines
 
 
-def compose(deck, folder, header, netlist, params=None):
+def compose(deck, folder, header, netlist, params=None, edit=None):
     """A runnable deck: the corner's header and netlist, then the deck without its own copies of the
     netlist's cells, with parameters set and probes named for an extracted first integrator."""
     cells, flat = netlist_cells(netlist)
@@ -95,18 +95,21 @@ def compose(deck, folder, header, netlist, params=None):
     missing = [name for name in params if not any(re.search(rf"(?<![\w.]){re.escape(name)}=", line) for line in kept if PARAM.match(line))]
     if missing:
         raise BlockError(f"{deck}: no .param {', '.join(missing)} to set")
+    if edit:
+        kept = edit(kept)
     run = Path(folder) / "run.sp"
     run.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + kept) + "\n")
     return run
 
 
-def simulate(deck, name, params=None, outputs=()):
-    """Run one block deck in its own folder under the bench's folder and check that it wrote its data."""
+def simulate(deck, name, params=None, outputs=(), edit=None):
+    """Run one block deck in its own folder under the bench's folder and check that it wrote its data.
+    edit, if given, takes the deck's lines and returns them changed (options of a reference run)."""
     header, netlist, base = environment()
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
-    run = compose(deck, folder, header, netlist, params)
-    print(f"model: simulating {name} ({deck})", flush=True)
+    run = compose(deck, folder, header, netlist, params, edit)
+    print(f"simulating {name} ({deck})", flush=True)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")

@@ -1,11 +1,12 @@
 """Model parameters from the block simulations' data"""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 
+from benches import measure
+from model import loop
 from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,9 +16,22 @@ BOLTZMANN = 1.380649e-23
 WALK1 = slice(5, 31)
 WALK2 = slice(7, 30)
 
-_spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(measure)
+# What the charge decks drive, as model/decks/integrator1_charge.sp and integrator2_walk.sp set it: the
+# first integrator's decisions, by cycle, at u = 0, and the x1 that the second walk's Cs2 samples, by cycle (V)
+CHARGE1_BITS = [1, -1] * 16
+WALK2_X1 = [0.1] * 6 + [-0.05] * 24 + [0.15] * 4
+# Cycles that the charge gain and offset are fitted over: from a start at which the bias and CMFB have
+# settled to the run's end, with steps of both signs
+CHARGE1 = slice(16, 32)
+CHARGE2 = slice(7, 34)
+
+# Cases of model/decks/quantizer_ties.sp, one a cycle: (u, x1, x2), differential (V)
+QUANTIZER_CASES = [(-0.05, 0, 0), (0, 0, 0), (0.05, 0, 0), (0, 0, 0),
+                   (0, 6.25e-3, 0), (0, -0.15e-3, 0), (0, -6.25e-3, 0), (0, 0.15e-3, 0),
+                   (0, 0, 12.5e-3), (0, 0, 0.3e-3), (0, 0, -12.5e-3), (0, 0, -0.3e-3)]
+# Latch inputs beyond which a decision against the input's sign is an error of the run, not an offset (V)
+LATCH_CLEAR = 1e-3
+
 MeasureError = measure.MeasureError
 
 
@@ -112,6 +126,144 @@ def integrator2(path):
         raise MeasureError(f"only {len(walk)} cycles of the walk in the run")
     outputs, inputs = ota_curve(measure.at(time, waves["x2"], ends2[walk]), measure.at(time, waves["nres"], ends2[walk]))
     return {"ota2_out": outputs, "ota2_in": inputs}
+
+
+def charge_terms(residual, steps):
+    """Charge gain and offset a cycle from a walk's residual against the model, whose own steps (V) are
+    given: the residual is fitted as r0 + (gain - 1) cumsum(steps) + offset n, for n cycles from the start."""
+    residual = np.asarray(residual, dtype=float)
+    cumulative = np.cumsum(steps)
+    cycles = np.arange(1, len(residual) + 1)
+    if len(residual) < 5 or np.ptp(np.sign(steps)) == 0:
+        raise MeasureError("the walk has no steps of both signs, so its charge gain and offset can't be told apart")
+    design = np.column_stack([np.ones(len(residual)), cumulative, cycles])
+    terms, *_ = np.linalg.lstsq(design, residual, rcond=None)
+    spread = float(np.std(residual - design @ terms))
+    return 1.0 + float(terms[1]), float(terms[2]), spread
+
+
+def first_charge(path, found: Parameters):
+    """Charge gain and injection offset a cycle of the first integrator, from its run back and forth about
+    one level against the model's first integrator with the curve, hold and CDS gain of the walk."""
+    time, waves = measure.read_wrdata(path, ["x1", "p1e", "p2", "p2e"])
+    _, ends2 = phase_ends(time, waves)
+    out2 = measure.at(time, waves["x1"], ends2)
+    cycles = np.arange(len(ends2))[CHARGE1]
+    if len(cycles) < CHARGE1.stop - CHARGE1.start:
+        raise MeasureError(f"{len(ends2)} cycles in the first integrator's charge run, {CHARGE1.stop} needed")
+    start, steps_at = cycles[0], cycles[1:]
+    first = loop.FirstIntegrator(found, loop.HOLDING, out2[start], out2[start - 1])
+    steps = [-CHARGE1_BITS[k] * found.vref for k in steps_at]
+    model = []
+    for step in steps:
+        first.hold()
+        model.append(first.dump(step))
+    charge = first.transfer * found.gain1 * first.b1 * np.array(steps)
+    gain, offset, spread = charge_terms(out2[steps_at] - np.array(model), charge)
+    return {"gain1": found.gain1 * gain, "injection1": found.injection1 + offset,
+            "notes": {"charge1_fit_residual_uv": spread * 1e6}}
+
+
+def second_charge(path, found: Parameters):
+    """Charge gain, injection offset a cycle and summing-node capacitances of the second integrator, from
+    its walk, with the OTA input N read at the end of each phase.
+
+    The summing node keeps its charge from the end of a p2 to the end of the next p1, while N moves with
+    the OTA's load, so x2 moves by (1 + Cin2/Cf2) of N's change. Each step of x2 from one p2 to the next
+    is then fitted as
+
+        x2(k+1) - x2(k) - (1 + Cin2/Cf2) (N(k+1) - N(k)) = gain2 b2 x1(k) + (gain2 Cs2 + Csp2)/Cf2 N(k+1) + injection2"""
+    time, waves = measure.read_wrdata(path, ["x2", "nres", "p1e", "p2", "p2e"])
+    ends1, ends2 = phase_ends(time, waves)
+    out2, error2 = measure.at(time, waves["x2"], ends2), measure.at(time, waves["nres"], ends2)
+    out1, error1 = measure.at(time, waves["x2"], ends1), measure.at(time, waves["nres"], ends1)
+    cycles = np.arange(len(ends2))[CHARGE2]
+    if len(cycles) < CHARGE2.stop - CHARGE2.start:
+        raise MeasureError(f"{len(ends2)} cycles in the second walk, {CHARGE2.stop} needed")
+    steps_at = cycles[1:]
+    sampled = np.array([WALK2_X1[k] for k in steps_at])
+    if np.ptp(np.sign(sampled)) == 0:
+        raise MeasureError("the second walk has no steps of both signs, so its charge gain and offset can't be told apart")
+
+    # p2 to p1: x2 follows N through the summing node's charge; N moves by microvolts, so the fit
+    # needs a few of them
+    moves = error1[steps_at] - error2[steps_at - 1]
+    if np.ptp(moves) < 5e-6:
+        raise MeasureError(f"N moves by {np.ptp(moves) * 1e6:.1f} uV between the phases, too little to read the summing node")
+    design = np.column_stack([moves, np.ones(len(steps_at))])
+    (held, _), *_ = np.linalg.lstsq(design, out1[steps_at] - out2[steps_at - 1], rcond=None)
+
+    # p2 to p2: the step of x2
+    design = np.column_stack([sampled, error2[steps_at], np.ones(len(steps_at))])
+    step = out2[steps_at] - out2[steps_at - 1] - held * (error2[steps_at] - error2[steps_at - 1])
+    terms, *_ = np.linalg.lstsq(design, step, rcond=None)
+    spread = float(np.std(step - design @ terms))
+    gain, joined, offset = (float(value) for value in terms)
+    b2 = found.cs2 / found.cf2
+    cin2 = (held - 1) * found.cf2
+    csp2 = (joined - gain) * found.cf2
+    if cin2 < 0 or csp2 < -0.05 * found.cs2:
+        raise MeasureError(f"the second walk gives summing-node capacitances of {cin2 * 1e15:.1f} fF and {csp2 * 1e15:.1f} fF")
+    return {"gain2": gain / b2, "injection2": offset, "cin2": float(cin2), "csp2": float(max(csp2, 0.0)),
+            "notes": {"walk2_fit_residual_uv": spread * 1e6}}
+
+
+def quantizer(path):
+    """The latch input's weights and offset as pc rises, and the latch's offset, from the quantizer's cases.
+
+    The latch input is sump - sumn as pc rises, read SUM_LEAD before pc's crossing as the dc bench reads
+    it: the adder's input switches have opened, and the latch has not yet kicked back. It is fitted over
+    all cases as adder_u (u + adder_x1 x1 + adder_x2 x2) + adder_offset. Each case's decision is the
+    store at pc's fall. Wherever the input is beyond LATCH_CLEAR, the decision must have its sign. The
+    latch's offset is bracketed, after each previous decision, between the largest input that gave -1
+    and the smallest that gave +1; it is the mean of the two midpoints, and half their difference is
+    the latch's memory of its last decision."""
+    time, waves = measure.read_wrdata(path, ["sum", "store", "pc", "p2"])
+    level = measure.logic_level([waves["p2"], waves["pc"]])
+    rise = measure.crossings(time, waves["pc"], level, True)
+    clocked = waves["pc"] > level
+    fall_index = np.nonzero(clocked[:-1] & ~clocked[1:])[0]
+    count = len(QUANTIZER_CASES)
+    # The last rises are the cases'; a rise as the supply comes up, if any, comes before them
+    if len(rise) < count:
+        raise MeasureError(f"{len(rise)} latch decisions in the quantizer run, {count} needed")
+    rise = rise[-count:]
+    if np.any(np.abs(np.diff(rise) / np.median(np.diff(rise)) - 1) > 0.05):
+        raise MeasureError("the quantizer's latch clock does not rise once a cycle")
+    inputs = measure.at(time, waves["sum"], rise - measure.SUM_LEAD)
+    decided = []
+    for when in rise:
+        after = fall_index[time[fall_index] > when]
+        if not len(after):
+            raise MeasureError("the latch clock does not fall after its last rise")
+        decided.append(np.sign(waves["store"][after[0]]))
+    decided = np.array(decided)
+    cases = np.array(QUANTIZER_CASES)
+
+    design = np.column_stack([cases, np.ones(count)])
+    (weight_u, weight_x1, weight_x2, offset), *_ = np.linalg.lstsq(design, inputs, rcond=None)
+    if weight_u <= 0 or weight_x1 <= 0 or weight_x2 <= 0:
+        raise MeasureError("a latch input that falls as its adder input rises")
+    clear = np.abs(inputs) > LATCH_CLEAR
+    if np.any(decided[clear] != np.sign(inputs[clear])) or np.any(decided == 0):
+        raise MeasureError("the latch decided against a latch input beyond its resolution")
+
+    middles, brackets = {}, {}
+    for previous in (1, -1):
+        group = np.nonzero(decided[:-1] == previous)[0] + 1
+        low = np.max(inputs[group][decided[group] < 0], initial=-np.inf)
+        high = np.min(inputs[group][decided[group] > 0], initial=np.inf)
+        if not (np.isfinite(low) and np.isfinite(high) and low < high):
+            raise MeasureError(f"after v = {previous:+d} the latch offset is not bracketed ({low * 1e3:.3f} to {high * 1e3:.3f} mV)")
+        middles[previous], brackets[previous] = (low + high) / 2, (low, high)
+    return {
+        "adder_u": float(weight_u), "adder_x1": float(weight_x1 / weight_u), "adder_x2": float(weight_x2 / weight_u),
+        "adder_offset": float(offset), "latch_offset": float((middles[1] + middles[-1]) / 2),
+        "notes": {"latch_offset_after_plus_mv": [float(value) * 1e3 for value in brackets[1]],
+                  "latch_offset_after_minus_mv": [float(value) * 1e3 for value in brackets[-1]],
+                  "latch_memory_mv": float((middles[-1] - middles[1]) / 2) * 1e3,
+                  "latch_input_fit_residual_uv": float(np.std(inputs - design @ np.array([weight_u, weight_x1, weight_x2, offset]))) * 1e6},
+    }
 
 
 def integrate_noise(frequency, density):

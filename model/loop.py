@@ -8,7 +8,17 @@ Voltages are differential. With b1 = Cs1/Cf1 and b2 = Cs2/Cf2:
     v(k)    = sign(y(k))
 
 Each OTA leaves an input error g(out) that its DC curve gives. The phases of the first integrator
-are written out below in charge terms, for the holding CDS and for a plain integrator."""
+are written out below in charge terms, for the holding CDS and for a plain integrator.
+
+Near a tie, the sign of y is decided by small terms that the block simulations give: each integrator's
+charge gain and injection offset a cycle, OTA2's leak (its curve and the capacitances of its summing
+node), and the quantizer's own terms. The adder weighs u, x1 and x2 as drawn (1 : 2/b1 : 1/(b1 b2) =
+1 : 8 : 4) only before its input switches open; the latch decides on sump - sumn after they have
+opened, which is
+
+    s(k) = adder_u (u(k) + adder_x1 x1(k) + adder_x2 x2(k)) + adder_offset
+
+and v(k) = +1 (dout high) when s(k) is at or above the latch's offset."""
 
 from dataclasses import dataclass
 
@@ -93,31 +103,88 @@ class Run:
     x1: np.ndarray          # first integrator output at the end of each p2
     x1_held: np.ndarray     # first integrator output that the adder and Cs2 sample in p1
     x2: np.ndarray          # second integrator output at the end of each p2
+    sum: np.ndarray         # latch input, sump - sumn, as the latch decides
 
 
-def simulate(parameters: Parameters, inputs, mode=HOLDING, seed=1, x1_start=0.0, x2_start=0.0, noise=True):
-    """Run the loop over the differential inputs u(k), one per clock cycle."""
+class FirstIntegrator:
+    """The first integrator from one p2 to the next: Cf1's charge, in volts on Cf1, and the output."""
+
+    def __init__(self, p: Parameters, mode, out, before=None):
+        self.p = p
+        self.mode = mode
+        self.ota = Curve(p.ota1_out, p.ota1_in)
+        self.b1 = p.cs1 / p.cf1
+        self.transfer = 1.0 - p.settling_error
+        cin = p.ota_input_capacitance
+        # Holding CDS: X ends p2 at c (g2 - g1), and Cf1 takes the charge of Cs1 and Ccds at X
+        self.c = p.cds_gain
+        self.a = (p.cs1 * self.c + cin) / p.cf1
+        # Plain integrator: the OTA input stays at g(out) in both phases
+        self.plain_new = self.b1 + 1 + cin / p.cf1
+        self.plain_old = 1 + cin / p.cf1
+        self.out = float(out)
+        self.state = self.out
+        self.stored = 0.0
+        # The output at the end of a p2 differs from Cf1's charge by c (g(out) - g(held)) of the held
+        # output before it, which the output of the p2 before gives
+        if before is not None and mode == HOLDING:
+            held = p.hold_slope * float(before) + p.hold_offset
+            self.state = self.out - self.c * (self.ota(self.out) - self.ota(held))
+
+    def hold(self):
+        """p1: the output is held at x1(k), and the OTA input error is stored on Ccds."""
+        if self.mode != HOLDING:
+            return self.out
+        held = self.p.hold_slope * self.out + self.p.hold_offset
+        self.stored = self.ota(held)
+        return held
+
+    def dump(self, step):
+        """p2: Cs1 moves by step (u(k) - v(k) vref as sampled) and dumps into Cf1 at X."""
+        p, ota, a, c = self.p, self.ota, self.a, self.c
+        charge = self.transfer * p.gain1 * self.b1 * step + p.injection1
+        if self.mode == HOLDING:
+            self.out = settle(self.state + charge - (a + c) * self.stored, a + c, ota)
+            self.state = self.state + charge + a * (ota(self.out) - self.stored)
+        else:
+            self.out = settle(self.out + charge - self.plain_old * ota(self.out), self.plain_new, ota)
+        return self.out
+
+
+class SecondIntegrator:
+    """The plain second integrator: its output at the end of each p2.
+
+    The summing node keeps its charge from one p2 to the next, with the OTA input at g(out) at the end
+    of each: Cf2 (g - x2) and Cin2 g before, and Cs2 (x1 + g), Csp2 g, Cf2 (g - x2) and Cin2 g after."""
+
+    def __init__(self, p: Parameters, out):
+        self.p = p
+        self.ota = Curve(p.ota2_out, p.ota2_in)
+        self.b2 = p.cs2 / p.cf2
+        self.plain_new = 1 + (p.gain2 * p.cs2 + p.csp2 + p.cin2) / p.cf2
+        self.plain_old = 1 + p.cin2 / p.cf2
+        self.out = float(out)
+
+    def dump(self, sampled):
+        """p2: Cs2, which sampled x1 in p1, dumps into Cf2; the OTA's error leaks x2."""
+        p, ota = self.p, self.ota
+        charge = p.gain2 * self.b2 * sampled + p.injection2
+        self.out = settle(self.out + charge - self.plain_old * ota(self.out), self.plain_new, ota)
+        return self.out
+
+
+def simulate(parameters: Parameters, inputs, mode=HOLDING, seed=1, x1_start=0.0, x2_start=0.0, noise=True,
+             x1_before=None):
+    """Run the loop over the differential inputs u(k), one per clock cycle.
+
+    x1_start and x2_start are the outputs at the end of the p2 before the first cycle, and x1_before
+    the first integrator's output at the end of the p2 before that: with it, the holding CDS starts
+    with the charge on Cf1 that those two outputs imply; without it, with the charge of x1_start, which
+    differs by about a third of a mV for a step of the loop."""
     if mode not in (HOLDING, PLAIN):
         raise ValueError(f"unknown mode {mode}")
     p = parameters
-    b1 = p.cs1 / p.cf1
-    b2 = p.cs2 / p.cf2
-    weight1 = 2 / b1
-    weight2 = 1 / (b1 * b2)
     vref = p.vref
-    cin = p.ota_input_capacitance
-    ota1 = Curve(p.ota1_out, p.ota1_in)
-    ota2 = Curve(p.ota2_out, p.ota2_in)
-    transfer = 1.0 - p.settling_error
-
-    # Holding CDS: X ends p2 at c (g2 - g1), and Cf1 takes the charge of Cs1 and Ccds at X
-    c = p.cds_gain
-    a = (p.cs1 * c + cin) / p.cf1
-    # Plain integrators: the OTA input stays at g(out) in both phases
-    plain1_new = b1 + 1 + cin / p.cf1
-    plain1_old = 1 + cin / p.cf1
-    plain2_new = b2 + 1 + cin / p.cf2
-    plain2_old = 1 + cin / p.cf2
 
     inputs = np.asarray(inputs, dtype=float)
     count = len(inputs)
@@ -129,40 +196,35 @@ def simulate(parameters: Parameters, inputs, mode=HOLDING, seed=1, x1_start=0.0,
     x1_trace = np.empty(count)
     held_trace = np.empty(count)
     x2_trace = np.empty(count)
+    sum_trace = np.empty(count)
 
-    out1 = float(x1_start)
-    state1 = out1
-    x2 = float(x2_start)
+    first = FirstIntegrator(p, mode, x1_start, x1_before)
+    second = SecondIntegrator(p, x2_start)
+    x2 = second.out
     for k in range(count):
         u = inputs[k]
 
-        # p1: the output is held at x1(k) and the OTA input error is stored on Ccds
-        if mode == HOLDING:
-            held = p.hold_slope * out1 + p.hold_offset
-            stored = ota1(held)
-        else:
-            held = out1
+        # p1: the first integrator holds x1(k); the adder samples u(k), x1(k) and x2(k)
+        held = first.hold()
 
-        # p1 falls: the adder's sum decides v(k)
-        y = u + weight1 * held + weight2 * x2
-        v = 1.0 if y >= 0 else -1.0
+        # p1 falls: the latch decides on the adder's sum once the input switches have opened,
+        # v(k) = +1 when sump - sumn is at or above the latch's offset
+        y = u + p.adder_x1 * held + p.adder_x2 * x2
+        latch = p.adder_u * y + p.adder_offset
+        v = 1.0 if latch >= p.latch_offset else -1.0
 
         # p2: the second integrator dumps Cs2, which sampled x1(k) in p1
-        x2 = settle(x2 + b2 * held - plain2_old * ota2(x2), plain2_new, ota2)
+        x2 = second.dump(held)
 
         # p2: Cs1 moves from u(k) to the reference and dumps into Cf1 at X
-        charge = transfer * b1 * (sampled[k] - v * vref)
-        if mode == HOLDING:
-            out1 = settle(state1 + charge - (a + c) * stored, a + c, ota1)
-            state1 = state1 + charge + a * (ota1(out1) - stored)
-        else:
-            out1 = settle(out1 + charge - plain1_old * ota1(out1), plain1_new, ota1)
+        out1 = first.dump(sampled[k] - v * vref)
 
         bits[k] = int(v)
         x1_trace[k] = out1
         held_trace[k] = held
         x2_trace[k] = x2
-    return Run(bits, x1_trace, held_trace, x2_trace)
+        sum_trace[k] = latch
+    return Run(bits, x1_trace, held_trace, x2_trace, sum_trace)
 
 
 def tone(parameters: Parameters, level_dbfs, tone_bin, count, points):

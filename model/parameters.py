@@ -42,6 +42,29 @@ class Parameters:
     # Share of each step left unsettled at the end of p2
     settling_error: float = 0.0
 
+    # Terms that decide a near-tie, from the block simulations
+    # First integrator: charge of each p2 against b1 (u - v vref) once settling is counted, and the
+    # offset that each cycle adds to x1 (V), charge injection above all, from its run back and forth
+    # about one level
+    gain1: float = 1.0
+    injection1: float = 0.0
+    # Second integrator, from the second walk: charge of each p2 against b2 x1, the offset that each cycle
+    # adds to x2 (V), and the capacitances on the summing node besides Cf2 that set how OTA2's error
+    # leaks x2 (F): the OTA input and wiring, in both phases, and Cs2's top plate, in p2
+    gain2: float = 1.0
+    injection2: float = 0.0
+    cin2: float = 0.0
+    csp2: float = 0.0
+    # Latch input, sump - sumn as pc rises once the adder's input switches have opened (V), against
+    # u + adder_x1 x1 + adder_x2 x2, and with all three at zero; drawn 1/13, 8, 4 and 0, from the
+    # quantizer's cases (the switches' charge raises it to about 2.3 times the drawn sum)
+    adder_u: float = 1 / 13
+    adder_x1: float = 8.0
+    adder_x2: float = 4.0
+    adder_offset: float = 0.0
+    # Latch input at which the decision turns to v = +1 (dout high) (V)
+    latch_offset: float = 0.0
+
     # Input-referred noise a sample, differential (V RMS), an estimate from .noise: with the holding
     # CDS, and in a plain integrator, which has no sample of N stored on Ccds
     noise_rms: float = 0.0
@@ -100,6 +123,16 @@ def check(parameters):
         raise ParameterError(f"settling_error of {parameters.settling_error} is out of range")
     if parameters.cds_gain <= 0 or parameters.noise_rms < 0 or parameters.noise_plain_rms < 0:
         raise ParameterError("a CDS gain that is not positive, or a negative noise")
+    if parameters.cin2 < 0 or parameters.csp2 < 0 or parameters.cin2 + parameters.csp2 > 10 * parameters.cf2:
+        raise ParameterError("a summing-node capacitance of the second integrator out of range")
+    for name in ("gain1", "gain2"):
+        if not 0.5 < getattr(parameters, name) < 2:
+            raise ParameterError(f"{name} of {getattr(parameters, name)} is out of range")
+    if parameters.adder_u <= 0 or parameters.adder_x1 <= 0 or parameters.adder_x2 <= 0:
+        raise ParameterError("an adder weight that is not positive")
+    for name in ("injection1", "injection2", "adder_offset", "latch_offset"):
+        if abs(getattr(parameters, name)) > 0.1:
+            raise ParameterError(f"{name} of {getattr(parameters, name)} V is out of range")
     return parameters
 
 
@@ -111,15 +144,20 @@ def load(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path}: unreadable ({error})")
+    return from_table(data, path)
+
+
+def from_table(data, source="parameters"):
+    """Parameters from a table that names every one of them but the notes, as a parameter file holds it."""
     if not isinstance(data, dict):
-        raise ParameterError(f"{path}: not a table of parameters")
+        raise ParameterError(f"{source}: not a table of parameters")
     known = {item.name for item in fields(Parameters)}
     unknown = set(data) - known
     if unknown:
-        raise ParameterError(f"{path}: unknown parameters {sorted(unknown)}")
+        raise ParameterError(f"{source}: unknown parameters {sorted(unknown)}")
     missing = known - set(data) - {"notes"}
     if missing:
-        raise ParameterError(f"{path}: missing parameters {sorted(missing)}")
+        raise ParameterError(f"{source}: missing parameters {sorted(missing)}")
     return check(Parameters(**data))
 
 

@@ -350,3 +350,191 @@ class MacromodelTest(unittest.TestCase):
             lambda frequency: known_loop(frequency, gm=20e-6, ro=5e6, co=0, cl=1.31e-12, beta=0.3, pole=10e6))
         self.assertAlmostEqual(figures["phase_margin_deg"], margin, delta=1.0)
         self.assertAlmostEqual(figures["crossover_p1_mhz"], crossover / 1e6, delta=0.03 * crossover / 1e6)
+
+
+PC_RISE = PERIOD / 2 - GAP + 2e-9
+P2_RISE = PERIOD / 2 + GAP
+DECIDE = PC_RISE + 1e-9
+STORE = PC_RISE + 1.5e-9
+
+
+def loop_waves(decisions, sums, stored=None, flips=(), drops=(), common=None):
+    """A loop run as the dc deck writes it (LOOP_COLUMNS), on a solver's time points: 2 ns steps about
+    each edge, 40 ns elsewhere. pc falls and p2 rises within one time step. The StrongARM decides 1 ns
+    after pc rises (set or reset high until pc falls, neither for a decision of 0), and the store takes
+    stored (default: the decisions) 0.5 ns later; dout follows the store. In a cycle of flips the store
+    turns over in the step that carries pc's fall and p2's rise; in a cycle of drops it turns over for
+    200 ns in the middle of p2 and comes back."""
+    count = len(decisions)
+    stored = decisions if stored is None else stored
+    common = np.full(count, 0.6) if common is None else common
+    edges = np.add.outer(np.arange(count) * PERIOD, [GAP, PERIOD / 2 - GAP, PC_RISE, P2_RISE, PERIOD - GAP]).ravel()
+    fine = np.add.outer(edges, np.arange(-9e-9, 10e-9, 2e-9)).ravel()
+    time = np.unique(np.round(np.concatenate([np.arange(0, count * PERIOD + 100e-9, 40e-9), fine]) * 1e12) / 1e12)
+    p2 = square(time, P2_RISE, PERIOD - GAP)
+    pc = square(time, PC_RISE, P2_RISE)
+    setting, resetting, store, total, level = (np.zeros_like(time) for _ in range(5))
+    pc_falls = measure.crossing_index(pc, VDD / 2, False)
+    for cycle in range(count):
+        base = cycle * PERIOD
+        total[time >= base], level[time >= base] = sums[cycle], common[cycle]
+        latched = (time >= base + DECIDE) & (time < base + P2_RISE)
+        setting[latched] = VDD * (decisions[cycle] > 0)
+        resetting[latched] = VDD * (decisions[cycle] < 0)
+        store[time >= base + STORE] = VDD * stored[cycle]
+        if cycle in flips:
+            store[np.arange(len(time)) > pc_falls[cycle]] = -VDD * stored[cycle]
+        if cycle in drops:
+            middle = base + P2_RISE + 900e-9
+            store[(time >= middle) & (time < middle + 200e-9)] = -VDD * stored[cycle]
+    dout = np.where(store > 0, VDD, 0.0)
+    states = np.zeros_like(time)
+    return time, [dout, p2, pc, setting, resetting, store, total, level, states, states,
+                  np.full_like(time, 0.125), np.full_like(time, 0.5)]
+
+
+def loop_table(*args, **kwargs):
+    time, columns = loop_waves(*args, **kwargs)
+    return measure.cycle_table(time, dict(zip(measure.LOOP_COLUMNS, columns)))
+
+
+# 20 cycles whose sums set the decisions, and those decisions
+SUMS = 1e-3 * np.array([120, -80, 35, -156, 240, 15, -22, -300, 60, -5, 90, -44, 12, 156, -70, 33, -18, 210, -95, 48])
+BITS = np.where(SUMS > 0, 1, -1)
+
+
+class DecisionsTest(unittest.TestCase):
+    def test_clean_stream(self):
+        table = loop_table(BITS, SUMS)
+        self.assertEqual(list(table["index"]), list(range(20)))
+        self.assertEqual(list(table["bit"]), list(BITS))
+        self.assertEqual(list(table["decision"]), list(BITS))
+        np.testing.assert_allclose(table["sum"], SUMS)
+        figures = measure.decisions(table, 1e-3)
+        self.assertEqual(figures["wrong_decisions"], 0)
+        self.assertEqual(figures["near_ties"], 0)
+        self.assertEqual(figures["cycles_checked"], 20)
+        self.assertAlmostEqual(figures["least_margin_mv"], 5.0, places=6)
+        self.assertEqual(measure.decisions(table, 1e-3, first=12)["cycles_checked"], 8)
+
+    def test_flip_in_the_step_of_pc_fall_and_p2_rise(self):
+        time, columns = loop_waves(BITS, SUMS, flips=(6,))
+        after = measure.crossing_index(columns[2], VDD / 2, False)[6] + 1
+        self.assertGreater(columns[2][after - 1], VDD / 2)
+        self.assertLess(columns[2][after], VDD / 2)
+        self.assertLess(columns[1][after - 1], VDD / 2)
+        self.assertGreater(columns[1][after], VDD / 2)
+        table = measure.cycle_table(time, dict(zip(measure.LOOP_COLUMNS, columns)))
+        self.assertEqual(table["decision"][6], -1)
+        self.assertEqual(table["bit"][6], 1)
+        figures = measure.decisions(table, 1e-3)
+        self.assertEqual(figures["wrong_decisions"], 1)
+        self.assertEqual(figures["hold_failures"], 1)
+        self.assertEqual(measure.wrong_cycles(table, 1e-3), [6])
+
+    def test_flip_inside_a_near_tie(self):
+        sums = SUMS.copy()
+        sums[9] = -0.4e-3
+        table = loop_table(BITS, sums, flips=(9,))
+        figures = measure.decisions(table, 1e-3)
+        self.assertEqual(figures["near_ties"], 1)
+        self.assertEqual(figures["wrong_decisions"], 1)
+        self.assertEqual(measure.wrong_cycles(table, 1e-3), [9])
+
+    def test_store_dropping_in_p2_and_recovering(self):
+        table = loop_table(BITS, SUMS, drops=(4,))
+        self.assertEqual(list(table["bit"]), list(BITS))
+        self.assertEqual(measure.wrong_cycles(table, 1e-3), [4])
+
+    def test_near_tie_decided_against_its_sum(self):
+        sums, bits = SUMS.copy(), BITS.copy()
+        sums[3], bits[3] = 0.4e-3, -1
+        figures = measure.decisions(loop_table(bits, sums), 1e-3)
+        self.assertEqual(figures["wrong_decisions"], 0)
+        self.assertEqual(figures["near_ties"], 1)
+        self.assertEqual(figures["near_ties_against_sum"], 1)
+        self.assertEqual(figures["near_ties_with_sum"], 0)
+        self.assertAlmostEqual(figures["threshold_mv"], 1.0)
+
+        # Beyond the threshold it is a wrong decision
+        figures = measure.decisions(loop_table(bits, sums), 0.2e-3)
+        self.assertEqual(figures["sign_failures"], 1)
+        sums[3] = 0.156
+        self.assertEqual(measure.wrong_cycles(loop_table(bits, sums), 1e-3), [3])
+
+    def test_sign_convention(self):
+        table = loop_table(BITS, SUMS)
+        self.assertEqual(measure.decisions(dict(table, sum=-table["sum"]), 1e-3)["sign_failures"], 20)
+        # set and reset swapped: the latch's decision is then the other way from the store in every cycle
+        time, columns = loop_waves(BITS, SUMS)
+        columns[3], columns[4] = columns[4], columns[3]
+        swapped = measure.cycle_table(time, dict(zip(measure.LOOP_COLUMNS, columns)))
+        self.assertEqual(measure.decisions(swapped, 1e-3)["hold_failures"], 20)
+
+    def test_store_that_never_takes_the_decision(self):
+        stored = BITS.copy()
+        stored[11] = -stored[11]
+        table = loop_table(BITS, SUMS, stored=stored)
+        self.assertEqual(measure.wrong_cycles(table, 1e-3), [11])
+
+    def test_start_cycles(self):
+        # The first cycles of a run, with the adder's common mode still near 0 V
+        sums, bits = SUMS.copy(), BITS.copy()
+        sums[1], bits[1] = 0.094, -1
+        common = np.full(20, 0.45)
+        common[:3] = 0.05
+        common[10] = 0.39
+        table = loop_table(bits, sums, common=common)
+        figures = measure.decisions(table, 1e-3, sign_from=3)
+        self.assertEqual(figures["wrong_decisions"], 0)
+        self.assertEqual(figures["start_cycles"], 3)
+        self.assertAlmostEqual(figures["least_common_v"], 0.39)
+        self.assertEqual(measure.decisions(table, 1e-3)["wrong_decisions"], 1)
+
+        # A flip is wrong in a start cycle too; a latch that never decides there is not
+        table = loop_table(bits, sums, flips=(2,), common=common)
+        self.assertEqual(measure.wrong_cycles(table, 1e-3, sign_from=3), [2])
+        decisions = bits.copy()
+        decisions[0] = decisions[12] = 0
+        table = loop_table(decisions, sums, stored=bits, common=common)
+        self.assertEqual(measure.wrong_cycles(table, 1e-3, sign_from=3), [12])
+
+    def test_latch_that_never_decides(self):
+        figures = measure.decisions(loop_table(np.zeros(20, dtype=int), SUMS, stored=BITS), 1e-3)
+        self.assertEqual(figures["undecided"], 20)
+        self.assertEqual(figures["wrong_decisions"], 20)
+
+    def test_missing_pc_rise_in_a_cycle(self):
+        time, columns = loop_waves(BITS, SUMS)
+        columns[2][(time > 5 * PERIOD) & (time < 6 * PERIOD)] = 0
+        table = measure.cycle_table(time, dict(zip(measure.LOOP_COLUMNS, columns)))
+        self.assertNotIn(5, list(table["index"]))
+        self.assertEqual(len(table["index"]), 19)
+
+    def run_cli(self, *words):
+        return subprocess.run([sys.executable, ROOT / "benches/measure.py", *map(str, words)], capture_output=True, text=True)
+
+    def test_loop_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "loop.txt"
+            time, columns = loop_waves(BITS, SUMS, flips=(7,))
+            write(path, time, columns)
+            done = self.run_cli("decisions", "--data", path, "--threshold-mv", 1)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("wrong_decisions = 1\n", done.stdout)
+            self.assertIn("cycles_checked = 20\n", done.stdout)
+            self.assertIn("wrong decisions in cycles 7\n", done.stdout)
+
+            write(path, time, columns[:-1])
+            done = self.run_cli("decisions", "--data", path, "--threshold-mv", 1)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("columns", done.stderr)
+
+            write(path, time, columns)
+            with open(path, "a") as file:
+                file.write("0 1 0 1 garbled\n")
+            done = self.run_cli("decisions", "--data", path, "--threshold-mv", 1)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("measure:", done.stderr)
+
+

@@ -36,19 +36,19 @@ class ResultsTable(unittest.TestCase):
         self.assertIn("| sndr | at least 74 | extracted | 76.1 dB | no figure |", text)
 
     def test_runs_of_a_stopped_row(self):
-        print("results_table: dc and agreement figures from their run folders, the worst of both inputs")
+        print("results_table: dc and agreement figures from the dc run folders, the worst of both inputs")
         spec = self.folder / "spec"
-        for run, text in (("tt_dcin_0.25", "error_fs = 0.004\n"), ("tt_dcin_-0.25", "error_fs = 0.009\n"),
-                          ("tt_dcin_0.25_sample_1", "error_fs = 0.002\n"), ("slow_cold_dcin_0.25", "")):
+        for run, text in (("tt_dcin_0.25", "error_fs = 0.004\nrms_error_pct = 3.0\n"), ("tt_dcin_-0.25", "error_fs = 0.009\n"),
+                          ("tt_dcin_0.25_sample_1", "error_fs = 0.002\n"), ("slow_cold_dcin_0.25", ""),
+                          ("fast_hot_dcin_0.25", "error_fs = 0.001\nrms_error_pct = 52.0\n")):
             (spec / "dc" / run).mkdir(parents=True)
-            (spec / "dc" / run / "post.log").write_text(text)
-        (spec / "agreement" / "fast_hot_dcin_0.25").mkdir(parents=True)
-        (spec / "agreement" / "fast_hot_dcin_0.25" / "command.log").write_text("rms_error_pct = 52.0\n")
+            (spec / "dc" / run / "command.log").write_text(text)
         values = results_table.read_runs(spec, {})
         self.assertEqual(results_table.cell(values["dc"]["tt"], {"max": 0.03}), "0.009 FS")
         self.assertEqual(results_table.cell(values["dc_mismatch"]["tt"], {"max": 0.03}), "0.002 FS")
         self.assertNotIn("slow_cold", values["dc"])
         self.assertEqual(results_table.cell(values["agreement"]["fast_hot"], {"max": 10}), "52 %")
+        self.assertEqual(results_table.cell(values["agreement"]["tt"], {"max": 10}), "3 %")
         with self.assertRaises(results_table.TableError):
             results_table.read_runs(self.folder / "none", {})
 

@@ -2,7 +2,6 @@
 """Datasheet plots of a signoff run"""
 
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -14,11 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import measure  # noqa: E402
 from model import bench, loop, parameters, spectrum  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(measure)
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 LEVELS_DBFS = np.arange(-90.0, 1.0, 6.0)

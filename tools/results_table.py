@@ -37,26 +37,28 @@ def read_values(path):
 
 # Rows that signoff leaves out of values.csv when a run of theirs stopped: bench folder, log and figure
 RUN_FIGURES = {
-    "dc": ("dc", "post.log", "error_fs", "FS"),
-    "agreement": ("agreement", "command.log", "rms_error_pct", "%"),
+    "dc": ("dc", "command.log", "error_fs", "FS"),
+    "agreement": ("dc", "command.log", "rms_error_pct", "%"),
 }
 
 
 def read_runs(spec_folder, values):
-    """Figures of the dc and agreement runs from their own folders, added where values.csv has none;
+    """Figures of the dc runs (error and agreement) from their own folders, added where values.csv has none;
     a dc run of a mismatch sample counts for dc_mismatch, and a run that printed nothing is left out."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise TableError(f"{spec_folder}: no such runs folder")
     listed = {name: set(corners) for name, corners in values.items()}
     if not any((spec_folder / bench).is_dir() for bench, _, _, _ in RUN_FIGURES.values()):
-        raise TableError(f"{spec_folder}: no folder of a dc or agreement bench")
+        raise TableError(f"{spec_folder}: no folder of the dc bench")
     for row, (bench, log, figure, unit) in RUN_FIGURES.items():
         folder = spec_folder / bench
         if not folder.is_dir():
             continue
         for run in sorted(folder.iterdir()):
-            name = "dc_mismatch" if row == "dc" and "_sample_" in run.name else row
+            if "_sample_" in run.name and row != "dc":
+                continue
+            name = "dc_mismatch" if "_sample_" in run.name else row
             if any(run.name.startswith(corner + "_") for corner in listed.get(name, ())):
                 continue
             text = (run / log).read_text(errors="replace") if (run / log).is_file() else ""
@@ -130,7 +132,7 @@ def main(argv=None):
     parser.add_argument("--values", nargs=2, action="append", metavar=("LABEL", "CSV"), required=True,
                         help="a netlist's label and the values.csv of a run; repeat for each, a label as often as it has runs")
     parser.add_argument("--runs", nargs=2, action="append", metavar=("LABEL", "SPEC"), default=[],
-                        help="a label of --values and a spec folder holding dc or agreement runs")
+                        help="a label of --values and a spec folder holding dc runs")
     parser.add_argument("--drawn", help="comma-separated rows whose benches hold the drawn block; the other rows "
                         "are given once, from the first --values")
     args = parser.parse_args(argv)

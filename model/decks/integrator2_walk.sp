@@ -1,10 +1,12 @@
 Suwara model block: second integrator walked over its output range
 * x1 comes from 1 kOhm bench sources and changes in the middle of p2, while Cs2 is off it:
 * +100 mV in cycles 0 to 5 lifts x2 to +600 mV, and -50 mV in cycles 6 to 29 walks it down to -600 mV.
+* +150 mV in cycles 30 to 33 brings it back towards 0 in steps of the other sign, so that the charge
+* gain of a step and the offset that each cycle adds can be told apart.
 .include ../../circuits/integrator2.inc
 
 .param tclk=3.90625u gap=20n early=10n
-.param up=0.1 down=-0.05 tturn={5*tclk+3*tclk/4}
+.param up=0.1 down=-0.05 back=0.15 tturn={5*tclk+3*tclk/4} tback={29*tclk+3*tclk/4}
 
 * supplies, 100 Ohm common mode
 vsup vdd 0 {vdd}
@@ -12,9 +14,9 @@ vcms vcm_s 0 {vcm}
 rcm vcm_s vcm 100
 
 * x1 about vcm, 1 kOhm sources
-vx1p x1p_s 0 pwl(0 {vcm+up/2} {tturn} {vcm+up/2} {tturn+1n} {vcm+down/2})
+vx1p x1p_s 0 pwl(0 {vcm+up/2} {tturn} {vcm+up/2} {tturn+1n} {vcm+down/2} {tback} {vcm+down/2} {tback+1n} {vcm+back/2})
 rx1p x1p_s x1p 1k
-vx1n x1n_s 0 pwl(0 {vcm-up/2} {tturn} {vcm-up/2} {tturn+1n} {vcm-down/2})
+vx1n x1n_s 0 pwl(0 {vcm-up/2} {tturn} {vcm-up/2} {tturn+1n} {vcm-down/2} {tback} {vcm-down/2} {tback+1n} {vcm-back/2})
 rx1n x1n_s x1n 1k
 
 * bench phases with their complements, 1 kOhm and 1 ns edges
@@ -50,7 +52,7 @@ xclqn x2n 0 cap_cmim w=7.2u l=7.2u
 .control
 set num_threads=1
 save v(x2p) v(x2n) v(xint2.np) v(xint2.nn) v(p1e) v(p2) v(p2e)
-tran 1n 117.1875u 0 10n
+tran 1n 132.8125u 0 10n
 let x2 = v(x2p) - v(x2n)
 let nres = v(xint2.np) - v(xint2.nn)
 wrdata integrator2_walk.txt x2 nres v(p1e) v(p2) v(p2e)

@@ -1,0 +1,1 @@
+"""Suwara benches and their measurements"""

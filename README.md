@@ -117,17 +117,16 @@ network's. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk dou
 
 | Bench | Holds | Prints |
 |---|---|---|
-| dc | modulator | `error_fs`, the absolute difference of the bitstream mean over 256 cycles after 32 and the input; `power_uw` |
-| dc_start | modulator | `error_fs` with both OTA inputs of the first integrator forced to 0 V or to vdd at the start |
+| dc (command) | modulator, and the blocks that the model simulates | from one run of benches/dc.sp: `error_fs`, the absolute difference of the bitstream mean over 256 cycles after 32 and the input; `power_uw`; `wrong_decisions`, with `near_ties` and how each went; `rms_error_pct`, the model's RMS x1 against the transistors' over the same 256 cycles, the model started from the transistors' x1 and x2 after 32 cycles (not in the mismatch samples); the run's CPU, time points and Newton iterations |
+| dc_start (command) | modulator | the same figures but the model's, from benches/dc_start.sp, whose first integrator starts with both OTA inputs at vdd |
 | settle | integrator1 and bias | `settling_us` for the largest step of u - v, `hold_slope_error_pct`, `cds_residual_ratio` |
 | ota1, ota2 | integrator1 (ota1), or ota, cmfb and int2_net (ota2), and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
 | startup | bias with its loads | `error_pct`, the bias current error 20 us after a 10 us supply ramp |
 | clockgen | clock generator with its loads | `gap_ns`, `early_ns`, `pc_after_p1_ns`, `pc_after_p2_ns`, phase widths, edges and `idd_ua` |
 | clockgen_long | clock generator with its loads, 1000 cycles with the dc run's options | `cycles_run` |
 | startup_dip | bias with its loads | `error_pct`, the bias current error 20 us after the supply returns from a 5 us dip to 0.3 V |
-| quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns` and `idd_ua` |
-| model (command) | integrator1, int2_net, ota, cmfb, bias | `sndr_db` and `sndr_plain_db` of the model for a -6 dBFS tone, `cds_benefit_db`, `noise_estimate_uv` |
-| agreement (command) | modulator | `rms_error_pct`, the model's RMS x1 against the transistors' over the dc run, from the same start; `ideal_error_fs`, the ideal loop's mean error over the same window |
+| quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns`, `idd_ua`, and `latch_offset_mv`, the latch's offset at the adder's sum found by a bisection, which the mismatch samples spread |
+| model (command) | integrator1, int2_net, ota, cmfb, bias | `sndr_db` and `sndr_plain_db` of the model for a -6 dBFS tone, `cds_benefit_db`, `noise_estimate_uv`, `offset_uv`, the input-referred DC term of the tone's record |
 | decimator (command, no corners) | rtl/sinc3_decimator.sv | `failures` against the model's sinc3 of the model's bitstreams, and `unknown_outputs` after reset |
 | flow (command, no corners) | rtl/sinc3_decimator.sv | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `power_uw` from the stock OpenROAD flow |
 
@@ -138,14 +137,28 @@ and quantizer rows.
 The model (model/) runs the loop equations with the holding CDS written out phase by phase, or a plain integrator on
 the same OTA. At each corner it first simulates the blocks through the corner's netlist: the first integrator walked
 over its output range (model/decks/integrator1_walk.sp), which gives the first OTA's DC curve, the hold, the CDS
-residual and the settling, the second integrator walked the same way for the second OTA's curve, and the ota1 deck's
+residual and the settling, the second integrator walked the same way for the second OTA's curve and its summing node, the first integrator run
+back and forth about one level for its charge gain and injection (model/decks/integrator1_charge.sp), the quantizer
+driven alone near its decision for the adder's weights and the latch's offset (model/decks/quantizer_ties.sp, where the
+netlist holds the quantizer), and the ota1 deck's
 .noise runs of the held phases, whose input-referred sum is the model's noise, an estimate. SNDR comes from a
 coherent, Hann-windowed FFT of 2^16 points of a -6 dBFS tone at 333 Hz, over every in-band bin outside the tone's
-five, DC included. `tests/test_model.py` checks the ideal loop against MOD2 theory, the FFT on tones of known SNR, the
+five and outside the three of the DC term: that term is the modulator's offset, which the specification leaves
+untrimmed and the architecture budgets in the dc row, and the bench prints it as `offset_uv` (doc/notes on the model's
+offset and SNDR). `tests/test_model.py` checks the ideal loop against MOD2 theory, the FFT on tones of known SNR, the
 parameter file and the noise integration.
 
 `benches/measure.py` computes the settle, stability and bitstream figures from what the decks write, and
 `tests/test_measure.py` tests it on signals with known answers and on a linear OTA macromodel.
+
+The dc bench (benches/dc.py) judges every decision of a long run by value, in two tests a cycle. The hold test: once
+the StrongARM has decided (set or reset high), the store v keeps that decision at every accepted time point up to the
+end of p2, and the bit read there is that decision. The sign test: the decision has the sign of the adder's sum
+(sump - sumn, 1 ns before pc rises) wherever that sum is beyond the near-tie threshold, from cycle 8 on. The threshold
+is 2 mV of resolution plus the latch's offset: the offset of the quantizer's block simulation at a nominal corner, and
+in a mismatch sample the bound of the latch_offset row plus four times the bound of the latch_offset_spread row. Sums
+under it are near-ties, counted and exempt from the sign test only. A cycle that fails either test counts in
+`wrong_decisions`. A run that stops before its 288th p2 gives no figure, and the bench exits with ngspice's last message.
 
 The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a note in
 `doc/notes/`.

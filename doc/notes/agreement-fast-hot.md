@@ -15,9 +15,11 @@ A rerun of the first 50 cycles of that run with every quantizer node saved showe
 at the fall of pc in 6 cycles, each time inside one time step of 0.49 to 0.65 ns that carried the whole
 latch reset. The same 50 cycles with a maximum step of 5 ns in place of 40 ns made no wrong decision, and
 there the latch node that stays high never fell below 1.30 V, so the circuit itself holds its decision.
-The large step is accepted because the PSP devices give ngspice no truncation error and the latch's own
-node capacitors (1 fF of wiring) swing a charge under ngspice's charge tolerance of 1e-14 C, so nothing
-in the step control sees the reset. The Newton solve of that step then lands the bistable store in its
+The large step is accepted because the step control judges every device's charges, the PSP devices'
+included, against reltol times the larger of the charge and chgtol, and the latch's nodes (1 fF of wiring
+and the gates on them) swing a charge under the default chgtol of 1e-14 C, so nothing in the step control
+sees the reset. (An earlier form of this note said that the PSP devices give ngspice no truncation error.
+They do: ngspice runs the same charge check on every node of an OSDI device.) The Newton solve of that step then lands the bistable store in its
 other state.
 
 Runs on copies of that folder, 50 cycles at fast_hot, +0.25 FS:
