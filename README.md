@@ -26,22 +26,24 @@ holds it. Every other leaf is its schematic (transistor level with estimated wir
 behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
 from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
 
-The extracted figures are from `bash .ci/run` on a clean clone of commit ed5096f beside the locked limits, 2026-12-24,
-which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN) and signoff/integrator1.toml (SIGNOFF PASS). The
-schematic figures are from `signoff sim` of the same source with integrator1 from its schematic, 2026-12-24 (the
-datasheet says which benches). Each is the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot)
-unless the row says otherwise.
+The extracted figures are from `bash .ci/run` on a clean clone of commit 002d8b9 beside the locked limits, 2026-12-25,
+which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF FAIL on the model fault alone, which the next commit
+lists as a miss) and signoff/integrator1.toml (SIGNOFF PASS). The schematic
+figures are from `signoff sim` with integrator1 from its schematic, 2026-12-24, of the source before the dc command
+bench and the model's present SNDR measurement; the model rows have no schematic figure of the present model. Each is
+the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise.
 
 | Row | Limit | First integrator on its schematic | First integrator extracted | Status |
 |---|---|---|---|---|
 | function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00018 FS | met |
 | dc, bitstream mean error | at most 0.03 FS | 0.0079 FS, three runs stop | 0.0086 FS (fast_hot) in the five runs that go through; three runs stop | open |
 | dc_mismatch | at most 0.03 FS | | 0.0077 FS in the seven samples that go through; one run stops | open |
+| decisions, decisions_mismatch, decisions_start (project rows) | 0 cycles | | 16 to 38 cycles in the dc runs, 11 to 45 in the samples, 17 and 41 in dc_start, nearly all the store losing the latch's decision over pc's fall | open |
 | power | at most 25 uW | | 17.73 uW (tt) | met |
-| sndr (model) | at least 74 dB | 77.9 dB (fast_hot) | 77.1 dB (fast_hot) | met |
-| sndr_goal (model, stretch) | at least 77 dB | 77.9 dB | 77.1 dB | printed, met |
-| cds_benefit (model, stretch) | at least 10 dB | -1.8 dB (tt) | -3.0 dB (slow_hot) | printed, missed |
-| agreement | at most 10 % | | 4.5 % at tt, 8.8 % at slow_hot, 57 % at fast_hot; three runs stop | open |
+| sndr (model) | at least 74 dB | | 77.4 dB (fast_hot) | met |
+| sndr_goal (model, stretch) | at least 77 dB | | 77.4 dB | printed, met |
+| cds_benefit (model, stretch) | at least 10 dB | | -1.9 dB (fast_hot) | printed, missed |
+| agreement | at most 10 % | | 5.6 % at tt, 7.9 % at slow_hot, 57 % at fast_hot; three runs stop | open |
 | ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.8 dB (slow_cold) | met |
 | ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 89.9 deg (fast_hot) | met |
 | settle, with the bias block | at most 1.6 us | 1.22 us (slow_cold) | 1.35 us (slow_cold) | met |
@@ -50,6 +52,7 @@ unless the row says otherwise.
 | dc_start (project row) | at most 0.03 FS | | 0.00019 FS (tt) | met |
 | ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 87.1 deg, 83.2 deg (fast_hot) | met |
 | startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
+| latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.019 mV (fast_hot); 9.07 mV over eight tt samples | met |
 | clock and quantizer rows (project rows) | | | all met, clock gap 12.85 ns (fast_hot), 1000 cycles at every corner | met |
 | decimator, decimator_reset | 0 words, 0 samples | | 0 failures, 0 unknown outputs | met |
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns | met |
@@ -59,11 +62,12 @@ unless the row says otherwise.
 
 "Stops" means that ngspice ended the run with 'timestep too small' before its 288 cycles, so the run gives no figure.
 doc/notes has what was seen and tried for the stops, for the wrong decisions at fast_hot that the agreement row shows,
-and for the noise estimate. All four planted faults are caught in the same CI run: the start-up fault fails the startup
-row, the layout fault fails LVS, the model fault (the OTA's PMOS cascode bias diode with its width and length swapped)
-fails the sndr row, and the logic fault (a comb register left out of the reset) fails decimator_reset. The CI run of commit
-ed5096f took 12,080 s of CPU in 31.1 minutes on eight cores, over the 12,000 s budget (doc/notes, CPU of a CI run). The crossings are recorded
-in doc/crossings.md.
+and for the noise estimate. Three of the four planted faults are caught in the same CI run: the start-up fault fails
+the startup row, the layout fault fails LVS, and the logic fault (a comb register left out of the reset) fails
+decimator_reset. The model fault (the OTA's PMOS cascode bias diode with its width and length swapped) no longer fails
+the sndr row, 77.1 dB at worst, since the SNDR leaves out the DC term that caught it before; it is a listed miss in
+signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 9,795 s of CPU in 24.8 minutes on eight
+cores, within the 12,000 s budget (doc/notes, CPU of a CI run). The crossings are recorded in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 

@@ -97,3 +97,54 @@ From the run.log of each run of the CI run of b57013a (ngspice's rusage lines).
 | dc tt_dcin_0.25_sample_4 | 410 | 62850 | 266581 | 0.0077 FS |
 | dc_start tt_dcin_-0.25_nstart_1 | 400 | 63049 | 269206 | 0.00019 FS |
 | dc_start tt_dcin_0.25_nstart_1 | 396 | 62846 | 266848 | 7.7e-05 FS |
+
+## CI run of 002d8b9: the dc bench as one command bench
+
+`bash .ci/run` on a clean clone of commit 002d8b9, under `/usr/bin/time -v`, 2026-12-25, alone on the
+machine: nproc 8, processor "Intel(R) Xeon(R) Processor" (/proc/cpuinfo). It ran `signoff run` whole
+on signoff/suwara.toml and signoff/integrator1.toml, with the layout built first.
+
+| Figure | Value |
+|---|---|
+| wall time | 24.8 min |
+| CPU, user and system, all processes | 9,795 s (9,755 s user, 40 s system) |
+
+The agreement bench, which ran the dc deck a second time at every corner and input, is gone: the dc
+bench runs the deck once and the model beside it. The dc runs at the nominal corners now also run the
+model's block simulations (about 130 s of wall time a run, from the times of their logs in the tt
++0.25 FS folder), and the quantizer bench runs its offset search (13 short
+runs) at every corner and in eight mismatch samples. Four of the 18 whole-loop runs stop early, as in
+the CI run of ed5096f; with all through at about 340 s each the run would be about 10,900 s, under the
+12,000 s budget. This machine is not the one of the earlier runs, whose processor was another model, so
+the figures of the two are not compared run by run.
+
+Each whole-loop run of this CI run (ngspice's rusage lines, printed by the dc bench): analysis time,
+accepted time points, Newton iterations, the bitstream mean error or the stop, wrong decisions (hold and
+sign failures), near-ties and the model's RMS x1 error.
+
+| Run | Analysis time (s) | Accepted points | Newton iterations | Result | Wrong decisions | Near-ties | rms_error_pct |
+|---|---|---|---|---|---|---|---|
+| dc fast_hot_dcin_-0.25 | 360 | 65477 | 268210 | 0.0082 FS | 23 (23 hold, 0 sign) | 2 | 51.7 |
+| dc fast_hot_dcin_0.25 | 340 | 65409 | 267571 | 0.0086 FS | 32 (31 hold, 1 sign) | 1 | 56.5 |
+| dc slow_cold_dcin_-0.25 | | | | stop at 95.7 us | | | |
+| dc slow_cold_dcin_0.25 | | | | stop at 220.7 us | | | |
+| dc slow_hot_dcin_-0.25 | | | | stop at 494.2 us | | | |
+| dc slow_hot_dcin_0.25 | 348 | 61545 | 271550 | 0.00027 FS | 16 (4 hold, 12 sign) | 3 | 7.9 |
+| dc tt_dcin_-0.25 | 343 | 63055 | 269294 | 0.00018 FS | 38 (38 hold, 0 sign) | 5 | 2.4 |
+| dc tt_dcin_-0.25_sample_1 | 353 | 62989 | 273265 | 6.2e-05 FS | 20 (20 hold, 0 sign) | 56 | |
+| dc tt_dcin_-0.25_sample_2 | 353 | 64043 | 267434 | 0.00015 FS | 45 (45 hold, 0 sign) | 33 | |
+| dc tt_dcin_-0.25_sample_3 | 330 | 62898 | 266169 | 0.00021 FS | 15 (15 hold, 0 sign) | 62 | |
+| dc tt_dcin_-0.25_sample_4 | 339 | 63031 | 266200 | 4.6e-05 FS | 11 (11 hold, 0 sign) | 62 | |
+| dc tt_dcin_0.25 | 333 | 62812 | 266715 | 4.4e-06 FS | 24 (24 hold, 0 sign) | 0 | 5.6 |
+| dc tt_dcin_0.25_sample_1 | | | | stop at 29.3 us | | | |
+| dc tt_dcin_0.25_sample_2 | 326 | 64077 | 266894 | 7.5e-05 FS | 27 (27 hold, 0 sign) | 66 | |
+| dc tt_dcin_0.25_sample_3 | 336 | 63500 | 270362 | 0.00043 FS | 31 (31 hold, 0 sign) | 46 | |
+| dc tt_dcin_0.25_sample_4 | 332 | 62850 | 266581 | 0.0077 FS | 29 (29 hold, 0 sign) | 38 | |
+| dc_start tt_dcin_-0.25_nstart_1 | 319 | 63049 | 269206 | 0.00019 FS | 41 (41 hold, 0 sign) | 3 | |
+| dc_start tt_dcin_0.25_nstart_1 | 317 | 62846 | 266848 | 7.7e-05 FS | 17 (17 hold, 0 sign) | 5 | |
+
+The stopped runs print no figure, so their analysis time is not in the bench's output. The near-tie
+threshold is 2 mV plus the latch's offset at the nominal corners (2.0 mV: the quantizer's block
+simulation gives offsets of -0.02 to 0.00 mV) and 43 mV in the mismatch samples (2 mV, the 1 mV bound of
+the latch_offset row, and four times the 10 mV bound of the latch_offset_spread row; the eight tt
+samples of the quantizer bench gave a spread of 9.07 mV), which is why the samples count more near-ties.

@@ -35,3 +35,11 @@ cds_benefit_db = -1.88 dB (the plain integrator's SNDR had been cut by the same 
 `tests/test_model.py`, Spectrum.test_offset_is_not_noise: a tone in white noise gives the same SNDR within
 0.01 dB with a 70 uV offset added, the offset is read back with its sign, a second tone at bin 4 (just
 above the DC window) still lowers the SNDR, and a tone inside the DC window fails.
+
+## The planted model fault
+The planted circuit fault that moves the model (the OTA's PMOS cascode bias diode with its width and
+length swapped) was caught by the sndr row through the same DC term. In the CI run of 002d8b9 the faulted
+model has OTA1 at 27 to 29 dB of gain at the slow corners and an offset of 534 uV at tt and 290 uV at
+slow_cold, and an SNDR of 77.1 dB at worst (slow_cold), so the sndr row no longer fails under it. The
+fault stays in, listed as a miss in signoff/pending; a slip that moves the SNDR itself is still to be
+planted beside it.
