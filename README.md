@@ -27,8 +27,9 @@ behavioural model (model/), whose parameters are block simulations at the same c
 from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
 
 The extracted figures are from `bash .ci/run` on a clean clone of commit 002d8b9 beside the locked limits, 2026-12-25,
-which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF FAIL on the model fault alone, which the next commit
-lists as a miss) and signoff/integrator1.toml (SIGNOFF PASS). The schematic
+which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF FAIL on the model fault alone) and
+signoff/integrator1.toml (SIGNOFF PASS). With that fault listed as a miss, the CI run of df12a9d on a clean clone gave
+the same figures and ended SIGNOFF OPEN and SIGNOFF PASS. The schematic
 figures are from `signoff sim` with integrator1 from its schematic, 2026-12-24, of the source before the dc command
 bench and the model's present SNDR measurement; the model rows have no schematic figure of the present model. Each is
 the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise.

@@ -148,3 +148,8 @@ threshold is 2 mV plus the latch's offset at the nominal corners (2.0 mV: the qu
 simulation gives offsets of -0.02 to 0.00 mV) and 43 mV in the mismatch samples (2 mV, the 1 mV bound of
 the latch_offset row, and four times the 10 mV bound of the latch_offset_spread row; the eight tt
 samples of the quantizer bench gave a spread of 9.07 mV), which is why the samples count more near-ties.
+
+The CI run of df12a9d (the same circuits and benches, the model fault listed as a miss) on a clean clone
+ended green, SIGNOFF OPEN for signoff/suwara.toml and SIGNOFF PASS for signoff/integrator1.toml. It took
+10,076 s of CPU in 35.2 minutes, sharing the machine with up to eight runs of the dc bench outside CI,
+so its CPU is not the figure to hold against the budget.
