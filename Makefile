@@ -11,7 +11,7 @@ RUN_NAME ?= signoff run in build/signoff/suwara
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all run test unit decimator gmid bench layout signoff crossings datasheet clean
+.PHONY: all run test unit decimator gmid bench layout signoff crossings reference tighter datasheet clean
 
 all: gmid
 
@@ -63,6 +63,27 @@ crossings:
 	signoff sim crossings/integrator1_bias.toml settle --corner slow_cold_ib07,slow_hot_ib07,tt_ib13,fast_hot_ib13 \
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/settle_bias > build/crossings/settle_bias.log 2>&1; \
 	echo "crossings: settle_bias exited with $$?"
+
+# The long runs' options against a fine-step reference over their first 64 cycles, outside CI
+# (doc/notes on the step control of the long runs)
+REFERENCE := reference/reference.toml
+REFERENCE_JOBS ?= 8
+reference: layout
+	signoff sim $(REFERENCE) reference --corner tt,fast_hot --at dcin=0.25,-0.25 --samples 0 -j $(REFERENCE_JOBS) \
+		--out build/reference/reference
+
+# The same options on all 18 long runs with the grid's spacing halved and with reltol one step tighter,
+# outside CI; with NANWATCH set to nanwatch's library, every run also logs its wild Newton iterates
+# (tools/wild_count.py counts them)
+NANWATCH ?=
+WILD_ENV = $(if $(NANWATCH),LD_PRELOAD=$(abspath $(NANWATCH)) NANWATCH_WILD=10 NANWATCH_MAX=1000000)
+tighter: layout
+	$(WILD_ENV) signoff sim $(REFERENCE) tighter --corner tt,slow_cold,slow_hot,fast_hot --at dcin=0.25,-0.25 \
+		--samples 0 -j $(REFERENCE_JOBS) --out build/reference/tighter
+	$(WILD_ENV) signoff sim $(REFERENCE) tighter --corner tt --at dcin=0.25,-0.25 --samples 4 \
+		-j $(REFERENCE_JOBS) --out build/reference/tighter_samples
+	$(WILD_ENV) signoff sim $(REFERENCE) tighter_start --corner tt --at dcin=0.25,-0.25 --at nstart=1 --samples 0 \
+		-j $(REFERENCE_JOBS) --out build/reference/tighter_start
 
 # Datasheet plots from the runs of the last signoff run of signoff/suwara.toml
 datasheet:

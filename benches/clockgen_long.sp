@@ -21,6 +21,9 @@ cp2eb p2eb 0 0.1p
 cpc pc 0 20f
 
 * the dc run's own options and steps
+* The dc runs' step grid (benches/step_grid.py) is left out: it holds the step over the latch's decision
+* and the SR latch's edges, which this bench does not hold, and the clock generator alone runs its 1000
+* cycles at every corner without it (doc/notes on the step control of the long runs).
 .options method=trap reltol=1e-3 klu rshunt=1e12
 .tran 2n {cycles*tclk} 0 40n uic
 

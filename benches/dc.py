@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure
+from benches import measure, step_grid
 from model import bench, blocks, extract, loop, parameters
 
 CYCLES = 288
@@ -228,11 +228,14 @@ def main(argv=None):
         if os.environ.get("SIGNOFF_NSTART"):
             params["nstart"] = float(os.environ["SIGNOFF_NSTART"])
 
-        # Run the whole modulator; a run that stops gives no figure
+        # Run the whole modulator, with the corner's step grid; a run that stops gives no figure
         changes = dict(word.partition("=")[::2] for word in args.options.split())
+        corner = os.environ["SIGNOFF_CORNER"]
+
+        def edit(lines):
+            return step_grid.insert(with_options(changes)(lines) if changes else lines, corner)
         try:
-            run = blocks.simulate(args.deck, "transistors", params=params, outputs=["loop.txt"],
-                                  edit=with_options(changes) if changes else None)
+            run = blocks.simulate(args.deck, "transistors", params=params, outputs=["loop.txt"], edit=edit)
         except blocks.BlockError as error:
             log = Path(folder) / "transistors" / "run.log"
             raise BenchError(f"{error}; ngspice: {last_message(log) if log.is_file() else 'no log'}")
@@ -257,7 +260,7 @@ def main(argv=None):
     except KeyError as error:
         print(f"dc: {error.args[0]} not set: run this through signoff", file=sys.stderr)
         return 1
-    except (BenchError, blocks.BlockError, measure.MeasureError, parameters.ParameterError) as error:
+    except (BenchError, blocks.BlockError, measure.MeasureError, parameters.ParameterError, step_grid.GridError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

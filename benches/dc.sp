@@ -23,6 +23,12 @@ rin vinn_s vinn 1k
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clk_s clk 1k
 
+* Step grid over the latch's clock edges: the step is held under about half a nanosecond while pc
+* rises, the latch decides, pc falls and p2 rises at the run's corner, where a step that carried an edge
+* of the logic let the SR latch land in its other state (doc/notes on the step control of the long runs).
+* The dc bench writes the corner's grid below the next line (benches/step_grid.py).
+* step grid: one PWL source at the run's corner
+
 * modulator and the decimator's input gate as its load
 xmod vinp vinn vrefp vrefn vcm clk dout vdd 0 modulator
 xload doutb dout vdd 0 sg13g2_inv_1

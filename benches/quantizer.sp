@@ -52,7 +52,7 @@ Cdout dout 0 10f
 * reltol 1e-5: at 1e-4 the Newton tolerance on the latch nodes near 1 V is about 0.1 mV, the size of
 * the smallest latch inputs here, and two 1 mV x2 cases read wrong from that alone (see doc/notes).
 .options method=gear reltol=1e-5
-.save v(vddq) v(p1) v(p2) v(pc) v(dout) v(xdut.sump) v(xdut.sumn) v(xdut.set) v(xdut.reset) i(vddq)
+.save v(vddq) v(p1) v(p2) v(p2e) v(pc) v(dout) v(xdut.sump) v(xdut.sumn) v(xdut.set) v(xdut.reset) i(vddq)
 
 .control
 set num_threads=1
@@ -111,6 +111,93 @@ meas tran dec14 trig v(p1) val=$&half fall=1 td=57.54062u targ decided val=$&hal
 meas tran slack14 trig decided val=$&half fall=1 td=57.54062u targ v(p2) val=$&half rise=1 td=57.54062u
 meas tran iavg avg i(vddq) from=4.90625u to=59.59375u
 
+* the latch's clock in each case: pc's high time, the decision after pc rises, pc's fall against p2e's
+* rise, and the store just before pc falls, which must be the bit read in the middle of p2
+meas tran pch1 trig v(pc) val=$&half rise=1 td=6.75938u targ v(pc) val=$&half fall=1 td=6.75938u
+meas tran pcd1 trig v(pc) val=$&half rise=1 td=6.75938u targ decided val=$&half fall=1 td=6.75938u
+meas tran pce1 trig v(pc) val=$&half fall=1 td=6.75938u targ v(p2e) val=$&half rise=1 td=6.75938u
+meas tran pcf1 when v(pc)=$&half fall=1 td=6.75938u
+let before_time = pcf1 - 0.3n
+meas tran pcb1 find v(dout) at=$&before_time
+meas tran pch2 trig v(pc) val=$&half rise=1 td=10.66563u targ v(pc) val=$&half fall=1 td=10.66563u
+meas tran pcd2 trig v(pc) val=$&half rise=1 td=10.66563u targ decided val=$&half fall=1 td=10.66563u
+meas tran pce2 trig v(pc) val=$&half fall=1 td=10.66563u targ v(p2e) val=$&half rise=1 td=10.66563u
+meas tran pcf2 when v(pc)=$&half fall=1 td=10.66563u
+let before_time = pcf2 - 0.3n
+meas tran pcb2 find v(dout) at=$&before_time
+meas tran pch3 trig v(pc) val=$&half rise=1 td=14.57188u targ v(pc) val=$&half fall=1 td=14.57188u
+meas tran pcd3 trig v(pc) val=$&half rise=1 td=14.57188u targ decided val=$&half fall=1 td=14.57188u
+meas tran pce3 trig v(pc) val=$&half fall=1 td=14.57188u targ v(p2e) val=$&half rise=1 td=14.57188u
+meas tran pcf3 when v(pc)=$&half fall=1 td=14.57188u
+let before_time = pcf3 - 0.3n
+meas tran pcb3 find v(dout) at=$&before_time
+meas tran pch4 trig v(pc) val=$&half rise=1 td=18.47812u targ v(pc) val=$&half fall=1 td=18.47812u
+meas tran pcd4 trig v(pc) val=$&half rise=1 td=18.47812u targ decided val=$&half fall=1 td=18.47812u
+meas tran pce4 trig v(pc) val=$&half fall=1 td=18.47812u targ v(p2e) val=$&half rise=1 td=18.47812u
+meas tran pcf4 when v(pc)=$&half fall=1 td=18.47812u
+let before_time = pcf4 - 0.3n
+meas tran pcb4 find v(dout) at=$&before_time
+meas tran pch5 trig v(pc) val=$&half rise=1 td=22.38438u targ v(pc) val=$&half fall=1 td=22.38438u
+meas tran pcd5 trig v(pc) val=$&half rise=1 td=22.38438u targ decided val=$&half fall=1 td=22.38438u
+meas tran pce5 trig v(pc) val=$&half fall=1 td=22.38438u targ v(p2e) val=$&half rise=1 td=22.38438u
+meas tran pcf5 when v(pc)=$&half fall=1 td=22.38438u
+let before_time = pcf5 - 0.3n
+meas tran pcb5 find v(dout) at=$&before_time
+meas tran pch6 trig v(pc) val=$&half rise=1 td=26.29063u targ v(pc) val=$&half fall=1 td=26.29063u
+meas tran pcd6 trig v(pc) val=$&half rise=1 td=26.29063u targ decided val=$&half fall=1 td=26.29063u
+meas tran pce6 trig v(pc) val=$&half fall=1 td=26.29063u targ v(p2e) val=$&half rise=1 td=26.29063u
+meas tran pcf6 when v(pc)=$&half fall=1 td=26.29063u
+let before_time = pcf6 - 0.3n
+meas tran pcb6 find v(dout) at=$&before_time
+meas tran pch7 trig v(pc) val=$&half rise=1 td=30.19688u targ v(pc) val=$&half fall=1 td=30.19688u
+meas tran pcd7 trig v(pc) val=$&half rise=1 td=30.19688u targ decided val=$&half fall=1 td=30.19688u
+meas tran pce7 trig v(pc) val=$&half fall=1 td=30.19688u targ v(p2e) val=$&half rise=1 td=30.19688u
+meas tran pcf7 when v(pc)=$&half fall=1 td=30.19688u
+let before_time = pcf7 - 0.3n
+meas tran pcb7 find v(dout) at=$&before_time
+meas tran pch8 trig v(pc) val=$&half rise=1 td=34.10312u targ v(pc) val=$&half fall=1 td=34.10312u
+meas tran pcd8 trig v(pc) val=$&half rise=1 td=34.10312u targ decided val=$&half fall=1 td=34.10312u
+meas tran pce8 trig v(pc) val=$&half fall=1 td=34.10312u targ v(p2e) val=$&half rise=1 td=34.10312u
+meas tran pcf8 when v(pc)=$&half fall=1 td=34.10312u
+let before_time = pcf8 - 0.3n
+meas tran pcb8 find v(dout) at=$&before_time
+meas tran pch9 trig v(pc) val=$&half rise=1 td=38.00937u targ v(pc) val=$&half fall=1 td=38.00937u
+meas tran pcd9 trig v(pc) val=$&half rise=1 td=38.00937u targ decided val=$&half fall=1 td=38.00937u
+meas tran pce9 trig v(pc) val=$&half fall=1 td=38.00937u targ v(p2e) val=$&half rise=1 td=38.00937u
+meas tran pcf9 when v(pc)=$&half fall=1 td=38.00937u
+let before_time = pcf9 - 0.3n
+meas tran pcb9 find v(dout) at=$&before_time
+meas tran pch10 trig v(pc) val=$&half rise=1 td=41.91562u targ v(pc) val=$&half fall=1 td=41.91562u
+meas tran pcd10 trig v(pc) val=$&half rise=1 td=41.91562u targ decided val=$&half fall=1 td=41.91562u
+meas tran pce10 trig v(pc) val=$&half fall=1 td=41.91562u targ v(p2e) val=$&half rise=1 td=41.91562u
+meas tran pcf10 when v(pc)=$&half fall=1 td=41.91562u
+let before_time = pcf10 - 0.3n
+meas tran pcb10 find v(dout) at=$&before_time
+meas tran pch11 trig v(pc) val=$&half rise=1 td=45.82187u targ v(pc) val=$&half fall=1 td=45.82187u
+meas tran pcd11 trig v(pc) val=$&half rise=1 td=45.82187u targ decided val=$&half fall=1 td=45.82187u
+meas tran pce11 trig v(pc) val=$&half fall=1 td=45.82187u targ v(p2e) val=$&half rise=1 td=45.82187u
+meas tran pcf11 when v(pc)=$&half fall=1 td=45.82187u
+let before_time = pcf11 - 0.3n
+meas tran pcb11 find v(dout) at=$&before_time
+meas tran pch12 trig v(pc) val=$&half rise=1 td=49.72812u targ v(pc) val=$&half fall=1 td=49.72812u
+meas tran pcd12 trig v(pc) val=$&half rise=1 td=49.72812u targ decided val=$&half fall=1 td=49.72812u
+meas tran pce12 trig v(pc) val=$&half fall=1 td=49.72812u targ v(p2e) val=$&half rise=1 td=49.72812u
+meas tran pcf12 when v(pc)=$&half fall=1 td=49.72812u
+let before_time = pcf12 - 0.3n
+meas tran pcb12 find v(dout) at=$&before_time
+meas tran pch13 trig v(pc) val=$&half rise=1 td=53.63437u targ v(pc) val=$&half fall=1 td=53.63437u
+meas tran pcd13 trig v(pc) val=$&half rise=1 td=53.63437u targ decided val=$&half fall=1 td=53.63437u
+meas tran pce13 trig v(pc) val=$&half fall=1 td=53.63437u targ v(p2e) val=$&half rise=1 td=53.63437u
+meas tran pcf13 when v(pc)=$&half fall=1 td=53.63437u
+let before_time = pcf13 - 0.3n
+meas tran pcb13 find v(dout) at=$&before_time
+meas tran pch14 trig v(pc) val=$&half rise=1 td=57.54062u targ v(pc) val=$&half fall=1 td=57.54062u
+meas tran pcd14 trig v(pc) val=$&half rise=1 td=57.54062u targ decided val=$&half fall=1 td=57.54062u
+meas tran pce14 trig v(pc) val=$&half fall=1 td=57.54062u targ v(p2e) val=$&half rise=1 td=57.54062u
+meas tran pcf14 when v(pc)=$&half fall=1 td=57.54062u
+let before_time = pcf14 - 0.3n
+meas tran pcb14 find v(dout) at=$&before_time
+
 * report
 * ngspice's control language reads > and < as redirection, so the comparisons use gt and lt.
 let sign_u_pos = v1 gt half
@@ -165,6 +252,72 @@ print wrong_decisions
 print sign_u_pos sign_u_neg sign_x1_pos sign_x1_neg sign_x2_pos sign_x2_neg
 print weight_x1_over_u6 weight_u10_over_x1 weight_x2_over_u3 weight_u5_over_x2 weight_x1_over_x2_1p8 weight_x2_2p2_over_x1
 print decision_ns decision_1mv_ns valid_before_p2_ns idd_ua
+
+* the latch's clock with margin: the least pc high time less the latest decision after pc rises, the
+* least time from pc's fall to p2e's rise (negative where p2e rises first), and the cases whose store
+* held through pc's fall
+let pc_high_ns = pch1
+let pc_high_ns = min(pc_high_ns, pch2)
+let pc_high_ns = min(pc_high_ns, pch3)
+let pc_high_ns = min(pc_high_ns, pch4)
+let pc_high_ns = min(pc_high_ns, pch5)
+let pc_high_ns = min(pc_high_ns, pch6)
+let pc_high_ns = min(pc_high_ns, pch7)
+let pc_high_ns = min(pc_high_ns, pch8)
+let pc_high_ns = min(pc_high_ns, pch9)
+let pc_high_ns = min(pc_high_ns, pch10)
+let pc_high_ns = min(pc_high_ns, pch11)
+let pc_high_ns = min(pc_high_ns, pch12)
+let pc_high_ns = min(pc_high_ns, pch13)
+let pc_high_ns = min(pc_high_ns, pch14)
+let pc_high_ns = 1e9 * pc_high_ns
+let decision_after_pc_ns = pcd1
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd2)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd3)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd4)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd5)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd6)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd7)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd8)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd9)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd10)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd11)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd12)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd13)
+let decision_after_pc_ns = max(decision_after_pc_ns, pcd14)
+let decision_after_pc_ns = 1e9 * decision_after_pc_ns
+let pc_margin_ns = pc_high_ns - decision_after_pc_ns
+let pc_fall_to_p2e_ns = pce1
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce2)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce3)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce4)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce5)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce6)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce7)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce8)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce9)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce10)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce11)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce12)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce13)
+let pc_fall_to_p2e_ns = min(pc_fall_to_p2e_ns, pce14)
+let pc_fall_to_p2e_ns = 1e9 * pc_fall_to_p2e_ns
+let held_through_pc_fall = 0
+let held_through_pc_fall = held_through_pc_fall + ((pcb1 gt half) eq (v1 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb2 gt half) eq (v2 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb3 gt half) eq (v3 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb4 gt half) eq (v4 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb5 gt half) eq (v5 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb6 gt half) eq (v6 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb7 gt half) eq (v7 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb8 gt half) eq (v8 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb9 gt half) eq (v9 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb10 gt half) eq (v10 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb11 gt half) eq (v11 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb12 gt half) eq (v12 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb13 gt half) eq (v13 gt half))
+let held_through_pc_fall = held_through_pc_fall + ((pcb14 gt half) eq (v14 gt half))
+print pc_high_ns decision_after_pc_ns pc_margin_ns pc_fall_to_p2e_ns held_through_pc_fall
 
 * latch offset by bisection on the x1 shift
 * Each trial is a fresh run from 0 V with the shift held from the start, read in the first p2. The

@@ -128,9 +128,9 @@ network's. The top, `modulator`, has the ports vinp vinn vrefp vrefn vcm clk dou
 | ota1, ota2 | integrator1 (ota1), or ota, cmfb and int2_net (ota2), and bias | `dc_gain_db`, `phase_margin_deg` and `cm_phase_margin_deg` for the p1 and the p2 network |
 | startup | bias with its loads | `error_pct`, the bias current error 20 us after a 10 us supply ramp |
 | clockgen | clock generator with its loads | `gap_ns`, `early_ns`, `pc_after_p1_ns`, `pc_after_p2_ns`, phase widths, edges and `idd_ua` |
-| clockgen_long | clock generator with its loads, 1000 cycles with the dc run's options | `cycles_run` |
+| clockgen_long | clock generator with its loads, 1000 cycles with the dc run's tolerances and maximum step, without its step grid | `cycles_run` |
 | startup_dip | bias with its loads | `error_pct`, the bias current error 20 us after the supply returns from a 5 us dip to 0.3 V |
-| quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns`, `idd_ua`, and `latch_offset_mv`, the latch's offset at the adder's sum found by a bisection, which the mismatch samples spread |
+| quantizer | quantizer with its loads | `wrong_decisions` of twelve sign and weight cases, `decision_ns`, `valid_before_p2_ns`, `idd_ua`; `latch_offset_mv`, the latch's offset at the adder's sum found by a bisection, which the mismatch samples spread; the latch's clock: `pc_high_ns` against `decision_after_pc_ns` (the latest decision, 1 mV cases included) as `pc_margin_ns`, `pc_fall_to_p2e_ns` (negative where p2e rises first) and `held_through_pc_fall`, the cases of 14 whose store holds through pc's fall |
 | model (command) | integrator1, int2_net, ota, cmfb, bias | `sndr_db` and `sndr_plain_db` of the model for a -6 dBFS tone, `cds_benefit_db`, `noise_estimate_uv`, `offset_uv`, the input-referred DC term of the tone's record |
 | decimator (command, no corners) | rtl/sinc3_decimator.sv | `failures` against the model's sinc3 of the model's bitstreams, and `unknown_outputs` after reset |
 | flow (command, no corners) | rtl/sinc3_decimator.sv | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `power_uw` from the stock OpenROAD flow |
@@ -164,6 +164,15 @@ is 2 mV of resolution plus the latch's offset: the offset of the quantizer's blo
 in a mismatch sample the bound of the latch_offset row plus four times the bound of the latch_offset_spread row. Sums
 under it are near-ties, counted and exempt from the sign test only. A cycle that fails either test counts in
 `wrong_decisions`. A run that stops before its 288th p2 gives no figure, and the bench exits with ngspice's last message.
+
+The long runs hold the step small over the latch's clock: the dc bench writes a step grid into each run's deck for its
+corner (benches/step_grid.py), one PWL source with a breakpoint every 1 ns over two windows after each clk fall, one over
+pc's rise and the decision and one over pc's fall and p2's rise, measured at each corner. `make reference` (outside CI)
+runs the first 64 cycles at tt and fast_hot for both inputs with the deck's options and again with a 2 ns maximum step,
+tolerances ten times tighter and a grid four times finer, and compares bits and x1 (benches/reference.py); `make
+tighter` runs all 18 long runs with the deck's options, with the grid's spacing halved and with reltol one step
+tighter, compared the same way, and with `NANWATCH=` nanwatch's library each run logs its wild Newton iterates, which
+tools/wild_count.py counts. The record is in doc/notes (step control of the long runs).
 
 The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a note in
 `doc/notes/`.
