@@ -23,6 +23,9 @@ TIE_FIELDS = ["gain1", "injection1", "gain2", "injection2", "cin2", "csp2",
 
 # Case of the near-tie test, written by tools/near_tie_case.py from the tt dc runs and tt block parameters
 NEAR_TIES_TT = Path(__file__).resolve().parent / "cases" / "near_ties_tt.json"
+# The same case from the tt dc runs with the step grid over the latch's clock (doc/notes on the step
+# control of the long runs), in which the dc bench finds no wrong decision
+NEAR_TIES_TT_GRID = Path(__file__).resolve().parent / "cases" / "near_ties_tt_grid.json"
 # A near-tie is a cycle whose latch input in the transistor run (sump - sumn as pc rises) is within the
 # dc bench's near-tie threshold of 2 mV, or whose ideal y = u + 8 x1 + 4 x2, from the transistors' x1 and
 # x2 at the end of the p2 before, is within 12 mV, which is about 2 mV at the latch input (0.17 V/V)
@@ -258,6 +261,29 @@ class NearTies(unittest.TestCase):
     # Listed miss: at -0.25 FS the model leaves the transistors' bitstream in cycle 33, one of the cycles in
     # which the transistors' store lost the latch's decision (a hold failure of the dc bench's check), and
     # no cycle of the case comes within the test's near-tie bounds.
+    @unittest.expectedFailure
+    def test_minus_quarter(self):
+        self.check(-0.25)
+
+
+class NearTiesGrid(NearTies):
+    """The near-tie test on the case of the tt dc runs with the step grid."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.case = json.loads(NEAR_TIES_TT_GRID.read_text())
+        cls.found = parameters.from_table(cls.case["parameters"], NEAR_TIES_TT_GRID.name)
+
+    # Listed miss: the model leaves the transistors' bitstream in cycle 41, before any near-tie, and misses
+    # the near-tie of cycle 45, where the transistors' latch input is -0.96 mV although the ideal y of their
+    # own x1 and x2 is +60 mV (about +10 mV at the latch input). The deck's adder sums are several mV off a
+    # fine-step reference (doc/notes on the step control of the long runs), which the model does not carry.
+    @unittest.expectedFailure
+    def test_plus_quarter(self):
+        self.check(0.25)
+
+    # Listed miss: the model leaves the transistors' bitstream in cycle 46 and misses the near-ties of
+    # cycles 67 and 69 after it.
     @unittest.expectedFailure
     def test_minus_quarter(self):
         self.check(-0.25)
