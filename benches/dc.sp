@@ -32,6 +32,9 @@ rclk clk_s clk 1k
 * modulator and the decimator's input gate as its load
 xmod vinp vinn vrefp vrefn vcm clk dout vdd 0 modulator
 xload doutb dout vdd 0 sg13g2_inv_1
+* the decimator's first flip-flop and its wire on the gate's output, which alone had a few aF and
+* took Newton iterates of hundreds of volts (design review, S7)
+cload doutb 0 5f
 
 .options method=trap reltol=1e-3 klu rshunt=1e12
 * rshunt: 1 TOhm from every node to ground, a leakage floor for the nodes that float between phases

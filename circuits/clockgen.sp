@@ -76,6 +76,8 @@ Cw23 d5 vss 1f
 Cw24 d6 vss 1f
 Cw25 d7 vss 1f
 Cw26 d8 vss 1f
+Cw27 n1b vss 2f
+Cw28 n2 vss 2f
 .ends clockgen
 
 * delay stage, about 1.5 ns at tt into its twin

@@ -100,13 +100,17 @@ Xbn reset outn vdd vss sg13g2_inv_1
 
 * decision store
 * outp falls when sump is above sumn, which sets v.
-Xsrp vb set v vdd vss sg13g2_nor2_1
-Xsrn v reset vb vdd vss sg13g2_nor2_1
-Xdout dout vb vdd vss sg13g2_inv_1
+* The store, dout's driver and the reference selects are gates of 0.5 um channels: they have
+* nanoseconds between the decision and p2's rise, and kit cells there switched in tens of
+* picoseconds at nodes of a few fF, which the long runs' steps of 0.1 to 0.4 ns could not follow
+* (one Newton iterate threw the SR latch to megavolts and a run stopped; see doc/notes).
+Xsrp vb set v vdd vss long_nor2
+Xsrn v reset vb vdd vss long_nor2
+Xdout dout vb vdd vss long_inverter
 
 * reference selects, low outside p2
-Xdp dp p2b vb vdd vss sg13g2_nor2_1
-Xdn dn p2b v vdd vss sg13g2_nor2_1
+Xdp dp p2b vb vdd vss long_nor2
+Xdn dn p2b v vdd vss long_nor2
 
 * estimated wire loads
 Cw1 sump vss 5f
@@ -124,3 +128,19 @@ Cw12 dn vss 5f
 Cw13 set vss 1f
 Cw14 reset vss 1f
 .ends quantizer
+
+* logic gate of the store, about 0.3 ns into 15 fF at tt
+* L = 0.5 um, as the clock generator's taper stage: edges a few times slower than a kit cell's.
+* The series PMOS are six times the NMOS width, so the two edges are about alike.
+.subckt long_nor2 y a b vdd vss
+XMna y a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMnb y b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMpa mid a vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1
+XMpb y b mid vdd sg13_lv_pmos w=1.8u l=0.5u ng=1
+.ends long_nor2
+
+* dout's driver, the same channels
+.subckt long_inverter y a vdd vss
+XMn y a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMp y a vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1
+.ends long_inverter

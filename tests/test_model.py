@@ -23,8 +23,9 @@ TIE_FIELDS = ["gain1", "injection1", "gain2", "injection2", "cin2", "csp2",
 
 # Case of the near-tie test, written by tools/near_tie_case.py from the tt dc runs and tt block parameters
 NEAR_TIES_TT = Path(__file__).resolve().parent / "cases" / "near_ties_tt.json"
-# The same case from the tt dc runs with the step grid over the latch's clock (doc/notes on the step
-# control of the long runs), in which the dc bench finds no wrong decision
+# The same case from tt dc runs with the step grid over the latch's clock (doc/notes on the step control of
+# the long runs), in which the dc bench found no wrong decision; they were run before the wire loads on the
+# clock generator's n1b and n2 and on the dc bench's doutb were added, so the case is a record of those runs
 NEAR_TIES_TT_GRID = Path(__file__).resolve().parent / "cases" / "near_ties_tt_grid.json"
 # A near-tie is a cycle whose latch input in the transistor run (sump - sumn as pc rises) is within the
 # dc bench's near-tie threshold of 2 mV, or whose ideal y = u + 8 x1 + 4 x2, from the transistors' x1 and

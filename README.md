@@ -109,7 +109,7 @@ runs `signoff run` whole on signoff/suwara.toml and signoff/integrator1.toml. CI
 | cmfb | circuits/cmfb.sp | switched-capacitor common-mode feedback |
 | int1_net | circuits/int1_net.sp | Cs1, Cf1, Ch, Ccds and switches of the holding CDS integrator, with the reference switches |
 | int2_net | circuits/int2_net.sp | Cs2, Cf2 and switches of the plain second integrator |
-| quantizer | circuits/quantizer.sp | passive adder, StrongARM latch, SR latch and reference selects |
+| quantizer | circuits/quantizer.sp | passive adder, StrongARM latch, and the SR latch, dout driver and reference selects as gates of 0.5 um channels |
 | clockgen | circuits/clockgen.sp | non-overlapping two-phase clock with early phases and the comparator clock |
 | bias | circuits/bias.sp | weak-inversion beta multiplier on rppd with start-up, mirrors, vbcm and vcmi |
 
