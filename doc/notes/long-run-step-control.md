@@ -46,6 +46,10 @@ latch's edges, which that bench does not hold, and the clock generator alone ran
 corner without it (the CI run of 002d8b9).
 
 ## Runs
+The runs of this section were made with the decision store of kit cells, before the store's gates of
+0.5 um channels (doc/notes, gates of the decision store); those of the tighter check below are of the
+store as built.
+
 Runs of the dc bench outside CI on the corner netlists of the CI run of 002d8b9, nproc 8, processor
 "Intel(R) Xeon(R) Processor", each sharing the machine with a CI run and up to four other runs, so their
 CPU is higher than alone (the same tt +0.25 FS deck took 333 s alone in CI). Wrong decisions are judged
@@ -65,6 +69,105 @@ with the dc bench's thresholds (2 mV at the nominal corners, 43 mV in the sample
 
 The per-corner grid costs about 20% more points than no grid, against about 42% for the grid over the
 whole 7 to 28 ns at every corner.
+
+## The tighter check, with the store as built
+`make tighter NANWATCH=nanwatch.so` (reference/reference.toml, benches/reference.py with `--variant halved
+--variant tighter --cycles 288`), outside CI, on commit e4a81fa: each of the 18 long runs with the deck's
+own options and grid, then with the grid's spacing halved (0.5 ns), then with reltol 1e-4 (one step
+tighter) and the deck's grid, all 18 points at once on one machine, nproc 8, processor "AMD EPYC"
+(lscpu), 2026-12-25. The deck's runs ran under nanwatch with NANWATCH_WILD=10. Each run shared the eight
+cores with up to 21 others, so its CPU is about twice what it takes alone; CI's run of the same deck is
+the figure to hold against the budget (doc/notes, CPU of a CI run). The decisions and the agreement of the
+deck's runs were judged with the dc bench's own functions on their records (benches/dc.py,
+transistor_figures and agreement, the model's block simulations run at each corner for the latter).
+
+The deck's own runs: all 18 go through 288 cycles.
+
+| Run | Error | Wrong decisions | Near-ties | Agreement | Points | Iterations | CPU (s) | Wild iterates |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot -0.25 FS | 0.00013 FS | 0 | 5 | 5.11 % | 81,470 | 314,100 | 1,091 | 1,016 |
+| fast_hot +0.25 FS | 2.4e-05 FS | 0 | 4 | 0.43 % | 81,144 | 310,816 | 1,064 | 905 |
+| slow_cold -0.25 FS | 0.0003 FS | 0 | 5 | 2.09 % | 79,444 | 320,017 | 1,105 | 6,999 |
+| slow_cold +0.25 FS | 0.00023 FS | 0 | 4 | 2.60 % | 79,527 | 321,069 | 1,098 | 3,648 |
+| slow_hot -0.25 FS | 4.4e-05 FS | 0 | 3 | 3.39 % | 80,895 | 312,357 | 1,091 | 668 |
+| slow_hot +0.25 FS | 0.00019 FS | 0 | 5 | 0.91 % | 80,425 | 311,796 | 1,074 | 542 |
+| tt -0.25 FS | 3.2e-05 FS | 0 | 6 | 0.54 % | 78,000 | 314,218 | 1,073 | 9,155 |
+| tt +0.25 FS | 8.9e-05 FS | 0 | 6 | 0.89 % | 77,714 | 312,897 | 1,067 | 9,311 |
+| tt -0.25 FS, sample 1 | 0.00017 FS | 0 | 78 | (no model) | 77,460 | 306,145 | 1,084 | 2,520 |
+| tt -0.25 FS, sample 2 | 4.7e-05 FS | 0 | 65 | (no model) | 77,174 | 301,031 | 1,083 | 739 |
+| tt -0.25 FS, sample 3 | 8.8e-05 FS | 0 | 73 | (no model) | 76,154 | 304,843 | 1,059 | 687 |
+| tt -0.25 FS, sample 4 | 3.5e-05 FS | 0 | 68 | (no model) | 76,628 | 305,690 | 1,056 | 669 |
+| tt +0.25 FS, sample 1 | 9.3e-05 FS | 0 | 67 | (no model) | 77,434 | 305,756 | 1,065 | 2,490 |
+| tt +0.25 FS, sample 2 | 0.00011 FS | 0 | 71 | (no model) | 77,047 | 300,522 | 1,048 | 743 |
+| tt +0.25 FS, sample 3 | 8.1e-05 FS | 1 | 71 | (no model) | 76,419 | 305,558 | 1,048 | 736 |
+| tt +0.25 FS, sample 4 | 0.00011 FS | 0 | 68 | (no model) | 76,890 | 307,326 | 1,052 | 680 |
+| tt -0.25 FS (dc_start) | 3.3e-05 FS | 0 | 4 | (no model) | 77,951 | 314,924 | 1,066 | 9,399 |
+| tt +0.25 FS (dc_start) | 8.9e-05 FS | 0 | 6 | (no model) | 77,652 | 312,448 | 1,072 | 9,442 |
+
+The one wrong decision (tt +0.25 FS, sample 3) is in start cycle 2: the adder's sum is -278 mV, but its
+common mode at the latch input is 0.20 V, since the integrators' outputs are still starting; the
+StrongARM's reset output starts to rise 6 ns after pc and reaches 1.0 V only as pc falls, and the store,
+pulled halfway (v - vb from 1.2 to 0.48 V), falls back to its old state. The same happens in the halved
+run of that sample, and in the reltol 1e-4 run of fast_hot +0.25 FS at a common mode of 0.11 V: it is
+the circuit's start-up, not the step. With the kit cells' faster store, the step grid's run of sample 1
+at -0.25 FS had one such cycle (common mode 0.16 V). The row decisions_mismatch stays open with it.
+
+Compared with the deck's runs (benches/reference.py's comparison, the variant's record taken as the
+finer one, so a bit that differs where the variant's sum is beyond the dc bench's threshold is a miss):
+
+| Run | Grid halved: misses | x1 apart in step, at most (mV) | points, CPU (s) | reltol 1e-4: misses | x1 apart in step, at most (mV) | points, CPU (s) |
+|---|---|---|---|---|---|---|
+| fast_hot -0.25 FS | 1 (cycle 228) | 0.18 | 88,013, 1,126 | 1 (cycle 0 x1 1.60 mV) | 1.60 | 185,250, 2,198 |
+| fast_hot +0.25 FS | 0 | 0.03 | 87,958, 1,132 | 1 (cycle 0 x1 2.61 mV) | 2.61 | 184,039, 2,182 |
+| slow_cold -0.25 FS | 1 (cycle 123) | 0.21 | 88,715, 1,184 | 1 (cycle 2) | 0.20 | 173,357, 2,064 |
+| slow_cold +0.25 FS | 1 (cycle 278) | 0.27 | 88,991, 1,166 | 1 (cycle 133) | 0.33 | 173,076, 2,061 |
+| slow_hot -0.25 FS | 0 | 0.03 | 94,356, 1,174 | 0 | 0.22 | 174,470, 2,096 |
+| slow_hot +0.25 FS | 0 | 0.03 | 93,759, 1,269 | 1 (cycle 81) | 0.46 | 174,811, 2,071 |
+| tt -0.25 FS | 2 (cycles 107, 174) | 0.37 | 84,999, 1,144 | 1 (cycle 67) | 0.56 | 176,779, 2,109 |
+| tt +0.25 FS | 0 | 0.02 | 85,253, 1,125 | 2 (cycles 8, 45) | 0.94 | 176,975, 2,163 |
+| tt -0.25 FS, sample 1 | 0 | 0.31 | 84,737, 1,088 | 0 | 0.56 | 179,096, 2,234 |
+| tt -0.25 FS, sample 2 | 0 | 0.25 | 84,397, 1,060 | 0 | 0.74 | 176,159, 2,238 |
+| tt -0.25 FS, sample 3 | 0 | 0.25 | 82,397, 1,056 | 0 | 0.51 | 177,926, 2,262 |
+| tt -0.25 FS, sample 4 | 0 | 0.08 | 82,696, 1,040 | 0 | 0.75 | 176,908, 2,239 |
+| tt +0.25 FS, sample 1 | 0 | 0.02 | 84,485, 1,103 | 0 | 0.76 | 179,563, 2,229 |
+| tt +0.25 FS, sample 2 | 0 | 0.05 | 84,283, 1,071 | 1 (cycle 1 x1 1.14 mV) | 1.14 | 176,676, 2,251 |
+| tt +0.25 FS, sample 3 | 0 | 0.04 | 82,424, 1,050 | 0 | 0.20 | 177,539, 2,243 |
+| tt +0.25 FS, sample 4 | 0 | 0.05 | 82,631, 1,037 | 1 (cycle 1 x1 1.15 mV) | 1.15 | 176,740, 2,201 |
+| tt -0.25 FS (dc_start) | 1 (cycle 197) | 0.35 | 84,924, 1,123 | 1 (cycle 67) | 0.56 | 176,727, 2,151 |
+| tt +0.25 FS (dc_start) | 0 | 0.02 | 85,249, 1,111 | 2 (cycles 8, 48) | 0.95 | 176,875, 2,148 |
+
+Every variant run goes through 288 cycles. Where a run misses, x1 was within 0.6 mV up to the miss, but
+x2 had drifted apart: in tt -0.25 FS the halved run's x2 moves away from the deck's by about 0.06 mV a
+cycle from the start, 6.0 mV by cycle 105, so the adder's sums differ by 4.6 mV and the deck decides a
+sum of -0.5 mV where the halved run has +4.2 mV (at +0.25 FS the drift is about 0.003 mV a cycle). The
+reltol 1e-4 runs depart at the same cycles as the reference of the next section (tt +0.25 FS cycles 8
+and 45) and at fast_hot in the first p2, where the start from 0 V is resolved 1.6 to 2.6 mV apart. So
+the step grid holds the latch's decisions (no run stops or stores against the StrongARM once the loop
+has started), while the deck's reltol 1e-3 resolves the second integrator's and the adder's floating
+charges only to a few mV over a hundred cycles. A reltol of 1e-4 would cost about twice the CPU (2,061 to
+2,262 s against 1,037 to 1,269 s here), over CI's budget. Three of the variant runs (tt -0.25 FS and
+tt +0.25 FS sample 3 at reltol 1e-4, tt +0.25 FS sample 1 halved) wrote one time twice at a breakpoint,
+which benches/reference.py's reader drops; the deck's own 18 runs did not.
+
+## Wild iterates
+Counted by tools/wild_count.py from the logs of the deck's own runs above (nanwatch's WILD lines, a device
+evaluation with a terminal beyond 10 V; the span is the 5 ns after clk's fall or rise in which it falls):
+
+| Runs | Wild iterates a run | Where |
+|---|---|---|
+| tt +-0.25 FS and dc_start | 9,155 to 9,442 | 8,434 to 8,476 at clk rise +5 to 10 ns, p2's fall (the quantizer's and the integrators' switches, the clock's p2b, n2, pc and p2 drivers), about 30 in each cycle |
+| slow_cold +-0.25 FS | 3,648 and 6,999 | 3,086 and 6,362 at clk fall +5 to 10 ns, p1's fall before the decision window (the clock's n1, n1b, p1 and p1b drivers, the switches they drive) |
+| tt samples 1 at +-0.25 FS | 2,490 and 2,520 | 1,563 and 1,650 at clk rise +15 to 20 ns, p1e's and p1's rise (the clock's p1eb, n1, n1b and p1b drivers, the switches they drive) |
+| the other ten | 542 to 1,016 | most of them 10 to 25 ns after clk's fall, over pc's fall and p2e's rise (the clock's p2e and p2eb drivers, the integrators' switches), the rest at clk's rise (the p1eb driver) |
+
+The store, dout's driver and the reference selects, where the fatal iterates were, now throw at most 16 in
+a run. The runs before the store's gates, with the wire loads alone, had thrown 374 to 13,136 each within
+their first 25 minutes, two of them stopping (doc/notes, gates of the decision store). What is left comes
+from the clock's phase drivers, kit cells of 0.13 um channels driving the switches' gates, at the two
+edges where no grid holds the step (p2's fall at clk's rise, and p1's fall at slow_cold, 1 to 3 ns before
+its decision window opens). No run stops on them and none stores a decision against its StrongARM, but a
+run that throws thousands of them is not proof against a stop: it stays open as wild-iterates in
+signoff/pending, with the clock drivers of longer channels sized for their edges as the next step.
 
 ## Reference
 `make reference` (benches/reference.py through reference/reference.toml), outside CI: the first 64
