@@ -244,8 +244,8 @@ Review of the second landing and of the first long-run options
 
 The second landing was read again as a design review, with its dc runs repeated on copies of their run folders, and
 so was a change of the long runs' options (chgtol 1e-16) that did not land. The rows below are the findings that the
-dc bench covers today. S2, S4, S7, S10 to S12 and the minor findings s1 to s3 are for the step control of the long
-runs and the layout's matching, and stand open until then.
+dc bench covers. S4, S7, S10 to S12 and s2 were worked with the step control of the long runs; S2, s1 and s3 are
+for the layout's matching and stand open until then.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,53 @@ runs and the layout's matching, and stand open until then.
        exempts only the sign test.
      - unit tests of the decision check: a flip in the step of pc's fall and p2's rise, a flip inside a near-tie,
        a store that drops in p2 and recovers, a near-tie decided against its sum.
+   * - S4
+     - The CPU of the long runs goes to the logic's edges: with chgtol 1e-16 a run took 2.25 times CI's time points,
+       and 18 such runs alone would take about 14,400 s, over the whole budget.
+     - serious
+     - No tolerance is changed for the whole run: the step is held small only over the latch's clock edges (S7),
+       about 78,000 to 81,000 points a run against about 63,000 without it. The clock generator's edges are not
+       cut yet.
+     - the CPU of each CI run and of each long run in doc/notes (CPU of a CI run); ci-cpu in signoff/pending
+       while a whole CI run is over 12,000 s.
+   * - S7
+     - The wrong decisions and the stops start in the large steps over the latch's clock edges: one step of about
+       0.66 ns carries pc's fall and lands the SR latch in its other state, and wild Newton iterates beyond 10 V
+       come 7 to 23 ns after clk falls.
+     - serious
+     - A step grid over pc's rise, the decision, pc's fall and p2's rise, its windows measured at each corner
+       (benches/step_grid.py); estimated wire loads on the dc bench's doutb and the clock generator's n1b and n2;
+       the store, dout's driver and the reference selects as gates of 0.5 um channels, since with the loads two
+       runs stopped at the kit cells' SR latch.
+     - rows dc, dc_mismatch, decisions, decisions_start and agreement at every corner in CI (met in the CI run of
+       8ae8a04, all 18 long runs through); the tighter check's
+       WILD counts in doc/notes (step control of the long runs); decisions_mismatch, long-run-reference and
+       wild-iterates in signoff/pending.
+   * - S10
+     - A step control that moved a stop onto tt -0.25 FS would let function_tt, power or dc_start go pending.
+     - serious
+     - Those rows stay met: the change lands only with a whole CI run on a clean clone in which they are met.
+     - rows function_tt, power and dc_start in CI, met in the CI run of 8ae8a04.
+   * - S11
+     - Options proved on today's layout alone, with a finer grid standing in for a tighter tolerance.
+     - serious
+     - The tighter check runs all 18 long runs with the grid's spacing halved and with reltol 1e-4; all go through,
+       with bit departures where x2 and the adder's sums drift a few mV apart, recorded. The rerun on the redrawn
+       layout is the layout-matching issue's.
+     - ``make tighter``, outside CI, in doc/notes (step control of the long runs); long-run-reference in
+       signoff/pending.
+   * - S12
+     - The grid as first measured (1 ns over 30 ns after every clk fall) cost about 42,000 points a run, and with
+       clockgen_long on it too a CI run would take about 140 minutes on two cores.
+     - serious
+     - The grid covers only the windows that the edges need at each corner (9 to 13 breakpoints a cycle), and
+       clockgen_long takes none, since it holds no latch and ran its 1000 cycles at every corner without it.
+     - the CPU of the CI run of 8ae8a04 in doc/notes (CPU of a CI run): 15,118 s, over the 12,000 s, so ci-cpu
+       stays open in signoff/pending with the windows and the clock generator's edges as its next attempts.
+   * - s2
+     - pc falls 0.14 ns after p2 rises at fast_hot, with no margin shown for the store through that edge.
+     - minor
+     - The quantizer bench prints pc's high time against the latch's latest decision, the time from pc's fall to
+       p2e's rise and the cases whose store holds through pc's fall: p2e rises 3.3 to 4.9 ns before pc falls, the
+       margin is 6.5 to 11.9 ns and the store holds in 14 of 14 cases at every corner.
+     - the quantizer bench at every corner in CI; the decisions rows.

@@ -143,7 +143,12 @@ the same three dc decks inside the agreement bench. On the schematic, dc stopped
 fast_hot for +0.25 FS. The agreement row misses at fast_hot because the long runs there make wrong decisions in the
 decision store at the fall of pc, inside one large time step, which the circuit with fine steps does not make and the
 model does not have. These items, the run time of the long runs and the settling budget at 0.7 times the bias current
-are listed with their figures in signoff/pending, and their causes and the attempts made are in doc/notes.
+were listed with their figures in signoff/pending at that run, and their causes and the attempts made are in doc/notes.
+
+Since that run, a step grid over the latch's clock and a decision store of 0.5 um gates took all 18 long runs
+through: in the CI run of commit 8ae8a04 the rows dc, dc_mismatch, agreement, decisions and decisions_start are met at
+every corner, and decisions_mismatch misses by one start-up cycle. README's results table gives that run's figures;
+the tables and plots of this datasheet are still those of the CI run of ed5096f.
 
 ## Signal-to-noise-and-distortion ratio
 

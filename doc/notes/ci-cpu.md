@@ -153,3 +153,52 @@ The CI run of df12a9d (the same circuits and benches, the model fault listed as 
 ended green, SIGNOFF OPEN for signoff/suwara.toml and SIGNOFF PASS for signoff/integrator1.toml. It took
 10,076 s of CPU in 35.2 minutes, sharing the machine with up to eight runs of the dc bench outside CI,
 so its CPU is not the figure to hold against the budget.
+
+## CI run of 8ae8a04: the step grid and the store's gates
+
+`bash .ci/run` on a clean clone of commit 8ae8a04, under `/usr/bin/time -v`, 2026-12-25, alone on the
+machine: nproc 8, processor "AMD EPYC" (lscpu; 8 cores, one thread each). It ran `signoff run` whole on
+signoff/suwara.toml (SIGNOFF OPEN, the row decisions_mismatch and the model fault open in
+signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS), with the layout built first.
+
+| Figure | Value |
+|---|---|
+| wall time | 37.0 min |
+| CPU, user and system, all processes | 15,118 s (15,049 s user, 69 s system) |
+| ngspice analysis time of the 18 whole-loop runs, from their run.log | 8,322 s |
+| everything else (block benches, clockgen_long, the model's block simulations, quantizer offset searches, layout, DRC, LVS, extraction, flow, the three fault runs) | about 6,800 s |
+
+This is over the 12,000 s budget by 3,118 s: on a two-core machine the run would take about 126 minutes,
+over CI's 120, so a pending row cannot save it there. All 18 whole-loop runs now go through (four stopped
+in the CI run of 002d8b9), each with 76,000 to 81,000 time points against about 63,000 without the step
+grid, and this processor is not the one of the earlier runs: the rest of the run took about 6,800 s here
+against about 4,700 s in the CI run of 002d8b9 ("Intel(R) Xeon(R) Processor") with the same benches, which
+suggests that about 2,000 s of the rise is the machine's and the rest the grid's and the four runs' that
+no longer stop. Attempt 1 of the row ci-cpu,
+which stays open in signoff/pending. The next, in the order the step-control issue gives: the grid's
+windows narrowed where the edges allow (the decision window at tt reaches 12.5 ns after clk's fall for
+decisions that end by about 12 ns), then the clock generator's edges cut (eight slow stages and four
+tapers switching twice a cycle make most of the loop's time points; design review, S4).
+
+Each whole-loop run of this CI run (ngspice's rusage lines):
+
+| Run | Analysis time (s) | Accepted points | Newton iterations | Result |
+|---|---|---|---|---|
+| dc fast_hot_dcin_-0.25 | 450 | 81,470 | 314,100 | 0.00013 FS, 0 wrong decisions |
+| dc fast_hot_dcin_0.25 | 463 | 81,144 | 310,816 | 2.4e-05 FS, 0 wrong decisions |
+| dc slow_cold_dcin_-0.25 | 439 | 79,444 | 320,017 | 0.0003 FS, 0 wrong decisions |
+| dc slow_cold_dcin_0.25 | 452 | 79,527 | 321,069 | 0.00023 FS, 0 wrong decisions |
+| dc slow_hot_dcin_-0.25 | 426 | 80,895 | 312,357 | 4.4e-05 FS, 0 wrong decisions |
+| dc slow_hot_dcin_0.25 | 438 | 80,425 | 311,796 | 0.00019 FS, 0 wrong decisions |
+| dc tt_dcin_-0.25 | 425 | 78,000 | 314,218 | 3.2e-05 FS, 0 wrong decisions |
+| dc tt_dcin_-0.25_sample_1 | 468 | 77,460 | 306,145 | 0.00017 FS, 0 wrong decisions |
+| dc tt_dcin_-0.25_sample_2 | 477 | 77,174 | 301,031 | 4.7e-05 FS, 0 wrong decisions |
+| dc tt_dcin_-0.25_sample_3 | 474 | 76,154 | 304,843 | 8.8e-05 FS, 0 wrong decisions |
+| dc tt_dcin_-0.25_sample_4 | 501 | 76,628 | 305,690 | 3.5e-05 FS, 0 wrong decisions |
+| dc tt_dcin_0.25 | 436 | 77,714 | 312,897 | 8.9e-05 FS, 0 wrong decisions |
+| dc tt_dcin_0.25_sample_1 | 455 | 77,434 | 305,756 | 9.3e-05 FS, 0 wrong decisions |
+| dc tt_dcin_0.25_sample_2 | 460 | 77,047 | 300,522 | 0.00011 FS, 0 wrong decisions |
+| dc tt_dcin_0.25_sample_3 | 443 | 76,419 | 305,558 | 8.1e-05 FS, 1 wrong decision |
+| dc tt_dcin_0.25_sample_4 | 466 | 76,890 | 307,326 | 0.00011 FS, 0 wrong decisions |
+| dc_start tt_dcin_-0.25_nstart_1 | 536 | 77,951 | 314,924 | 3.3e-05 FS, 0 wrong decisions |
+| dc_start tt_dcin_0.25_nstart_1 | 511 | 77,652 | 312,448 | 8.9e-05 FS, 0 wrong decisions |

@@ -174,8 +174,22 @@ signoff/pending, with the clock drivers of longer channels sized for their edges
 cycles at tt and fast_hot for both inputs, once with the deck's options and its grid, and once with a
 2 ns maximum step everywhere, reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15 (ten times tighter
 than the deck's reltol and ngspice's defaults) and a grid four times finer (0.25 ns). Near-ties of the
-reference are sums within the dc bench's threshold (2 mV at these corners). Same machine and sharing as
-above.
+reference are sums within the dc bench's threshold (2 mV at these corners).
+
+With the store as built (commit e4a81fa, `make reference` run after the tighter check, the four points at
+once on the eight-core "AMD EPYC" machine, for part of the time beside the tighter check's last runs):
+
+| Run | Deck's options: CPU (s), points, iterations | Reference: CPU (s), points, iterations | Comparison |
+|---|---|---|---|
+| tt -0.25 FS | 87, 17,302, 69,743 | 687, 185,600, 480,170 | all 64 cycles in step, same bits, x1 within 0.56 mV |
+| tt +0.25 FS | 86, 17,238, 69,792 | 701, 185,520, 478,980 | misses in cycles 8 and 45 (bits), in step again in between; 10 cycles compared, 54 out of step |
+| fast_hot -0.25 FS | 91, 18,074, 69,860 | 670, 185,870, 476,290 | x1 1.62 mV apart at the end of the first p2, out of step for the other 63 cycles |
+| fast_hot +0.25 FS | 83, 18,037, 69,214 | 702, 185,970, 475,250 | x1 2.64 mV apart at the end of the first p2, out of step for the other 63 cycles |
+
+The reference's points and iterations are the bench's figures to four digits. Before the store's gates,
+with the kit cells' store (corner netlists of the CI run of 002d8b9, "Intel(R) Xeon(R) Processor", sharing
+as in the runs above), the same comparison had the same misses at tt and x1 1.90 and 3.12 mV apart at
+fast_hot:
 
 | Run | Deck's options: CPU (s), points, iterations | Reference: CPU (s), points, iterations | Comparison |
 |---|---|---|---|
@@ -184,27 +198,28 @@ above.
 | fast_hot -0.25 FS | 118, 17,490, 67,817 | 845, 185,404, 473,708 | x1 1.90 mV apart at the end of the first p2, out of step for the other 63 cycles |
 | fast_hot +0.25 FS | 98, 17,396, 66,643 | 788, 185,302, 471,952 | x1 3.12 mV apart at the end of the first p2, out of step for the other 63 cycles |
 
-The tt +0.25 FS bench stopped on its reference record, in which ngspice wrote one time twice at a
-breakpoint of the finer grid; its comparison above is benches/reference.py's on the two records, read
-with the reader that now drops a repeated time (a time that goes back still fails).
+In that earlier run the tt +0.25 FS bench stopped on its reference record, in which ngspice wrote one
+time twice at a breakpoint of the finer grid; its comparison above is benches/reference.py's on the two
+records, read with the reader that now drops a repeated time (a time that goes back still fails).
 
 So the deck's options do not reproduce the reference, in two ways:
-- In cycle 8 at tt +0.25 FS the reference's sum is +4.26 mV and the deck's -3.96 mV, from x1 and x2
+- In cycle 8 at tt +0.25 FS (the earlier run) the reference's sum is +4.26 mV and the deck's -3.96 mV, from x1 and x2
   within 0.4 and 1.4 mV of each other, and each run decided with its own sum. Over cycles 5 to 7 the
   deck's sums are 16 to 19% larger than the reference's and its latch input common mode 10 to 37 mV
   higher: the adder's floating nodes are resolved to several mV only with reltol 1e-3, which is more
   than the 2 mV that the near-tie threshold allows.
-- At fast_hot the first p2 ends with x1 2 to 3 mV apart: the start from 0 V (supplies ramped in 1 us,
+- At fast_hot the first p2 ends with x1 1.6 to 3.1 mV apart: the start from 0 V (supplies ramped in 1 us,
   the bias and the CMFB starting) is resolved differently, and in cycle 2 the deck's StrongARM did not
   decide at a latch input common mode of 0.10 V where the reference's decided +1, so the two loops take
   different paths and their states do not come within 1 mV again in 64 cycles. One attempt: a second
   grid source with a breakpoint every 10 ns over the first 12 us (1,199 breakpoints) made the deck decide
   cycle 2 as the reference does and follow its path within about 2 mV, but x1 still ended the first p2
-  3.49 mV from the reference's (22,348 points for 64 cycles against 17,396), so it was not kept.
+  3.49 mV from the reference's (kit cells' store) (22,348 points for 64 cycles against 17,396), so it was not kept.
 
 Both are differences of the simulation's accuracy on the adder's floating nodes and on the start, not
 of the decisions that the step grid was made for: with the grid no run stores a decision against its
-StrongARM once started (below). This item stays open as long-run-reference in signoff/pending.
+StrongARM once started (the tighter check above). The tighter check's reltol 1e-4 runs part from the
+deck's at the same cycles of tt +0.25 FS (8 and 45). This item stays open as long-run-reference in signoff/pending.
 
 ## The latch's clock with margin
 The quantizer bench now prints, in each of its 14 cases, pc's high time, the StrongARM's decision after
