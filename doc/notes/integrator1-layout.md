@@ -63,7 +63,7 @@ LU.a and LU.b, which now get a tie every 12 um of devices.
 ## Results
 
 All figures in the first two tables are from `signoff run signoff/integrator1.toml -j 2` of
-2026-12-23, which ended in SIGNOFF PASS (a copy of its folder is /work/runs/layout/signoff_integrator1_final).
+2026-12-23 on the source that was committed as b57013a, which ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -88,7 +88,7 @@ The same bench on the schematic at tt (`signoff sim signoff/integrator1.toml set
 
 A copy of the project with integrator1 as a [[cell]] of signoff/suwara.toml and the estimated loads
 of integrator1 removed ran ota1 and settle at tt on the extracted cell (`signoff sim
-signoff/suwara.toml ota1 settle --corner tt -j 2`, run folder /work/runs/layout/drawn/out):
+signoff/suwara.toml ota1 settle --corner tt -j 2`, on the source that was committed as b57013a):
 ota1_gain 48.0 dB, ota1_pm 89.9 deg, ota1_cm_pm 90.4 deg, settling 0.945 us, hold slope error
 0.34% and CDS residual ratio 0.135.
 
@@ -97,7 +97,7 @@ ota1_gain 48.0 dB, ota1_pm 89.9 deg, ota1_cm_pm 90.4 deg, settling 0.945 us, hol
 The bench's ibias scales both bench currents. At 0.7 times the current the row is still met, but
 over the budget of 1.3 us that the architecture sets for that case, so settling needs more OTA
 current or a faster OTA before this is closed (`signoff sim signoff/integrator1.toml settle
---corner slow_cold,slow_hot --at ibias=0.7,1.3 -j 2`, run folder /work/runs/layout/si1_ibias).
+--corner slow_cold,slow_hot --at ibias=0.7,1.3 -j 2`, on the source that was committed as b57013a).
 
 | Corner | ibias | settling_us | cds_residual_ratio |
 |---|---|---|---|
