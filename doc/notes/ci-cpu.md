@@ -202,3 +202,15 @@ Each whole-loop run of this CI run (ngspice's rusage lines):
 | dc tt_dcin_0.25_sample_4 | 466 | 76,890 | 307,326 | 0.00011 FS, 0 wrong decisions |
 | dc_start tt_dcin_-0.25_nstart_1 | 536 | 77,951 | 314,924 | 3.3e-05 FS, 0 wrong decisions |
 | dc_start tt_dcin_0.25_nstart_1 | 511 | 77,652 | 312,448 | 8.9e-05 FS, 0 wrong decisions |
+
+### Attempt 2 of ci-cpu, outside CI: no grid with the store's gates
+
+The step grid takes 14,000 to 17,000 points of each long run. With the store now of 0.5 um gates, the
+windows were narrowed to none: a copy of commit 8ae8a04 whose dc bench writes no grid, `signoff sim
+signoff/suwara.toml dc --samples 4 -j 8`, the 16 dc runs eight at a time on the same eight-core machine. The runs
+took 62,900 to 68,500 points and 350 to 426 s of analysis each, but three of the eight mismatch samples
+stopped with 'timestep too small' (tt -0.25 FS samples 2 and 3 at 845.7 and 275.4 us, tt +0.25 FS sample 2
+at 927.7 us), and slow_hot made 11 and 16 wrong decisions, all decisions against sums beyond the
+threshold (sign failures, not hold failures), and tt -0.25 FS sample 1 one. The grid stays, so this cut is
+not taken; the decision window is where the slow_hot runs need it. Next: the windows trimmed where the
+edges allow, and the clock generator's edges cut (design review, S4).
