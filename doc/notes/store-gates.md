@@ -44,5 +44,10 @@ deck's runs threw 542 to 9,442 wild iterates each, at most 16 of them at the sto
 reference selects; their errors are at most 0.0003 FS, the agreement at the nominal corners 0.43 to 5.1%,
 and one cycle in the 18 runs is a wrong decision (tt +0.25 FS, sample 3, start cycle 2), where the
 StrongARM decides a -278 mV sum only as pc falls, at a latch input common mode of 0.20 V in the start-up,
-and the slower store does not take it. A StrongARM that resolves at the start-up's common mode, or a
-start-up that brings the adder's common mode to vcm before the first decisions, is the next step for it.
+and the slower store does not take it. From the loop records of the tighter check, the latch input's
+common mode at pc's rise is 0.37 to 0.52 V over cycles 32 to 287 at the four corners, but -0.14 to 0.34 V
+in cycles 0 to 3, and 0.10 to 0.21 V in cycle 2, where the StrongARM decides late. A 5-cycle run of that
+sample's deck (outside the project) shows why: the first integrator's output common mode is 0.31, 0.39,
+0.47, 0.52 and 0.55 V and the second's 0.20, 0.29, 0.38, 0.45 and 0.49 V at pc's rise in cycles 0 to 4,
+as their CMFB loops start. A start-up that brings the integrators' common mode up within the first cycle,
+or a StrongARM input that resolves from 0.1 V, is the next step for it.
