@@ -46,10 +46,11 @@ and one cycle in the 18 runs is a wrong decision (tt +0.25 FS, sample 3, start c
 StrongARM decides a -278 mV sum only as pc falls, at a latch input common mode of 0.20 V in the start-up,
 and the slower store does not take it. From the loop records of the tighter check, the latch input's
 common mode at pc's rise is 0.37 to 0.52 V over cycles 32 to 287 at the four corners, but -0.14 to 0.34 V
-in cycles 0 to 3, and 0.10 to 0.21 V in cycle 2, where the StrongARM decides late. A 5-cycle run of that
+in cycles 0 to 3, and 0.10 to 0.21 V in cycle 2, where the StrongARM decides late. A short run of that
 sample's deck (outside the project) shows why: the first integrator's output common mode is 0.31, 0.39,
 0.47, 0.52 and 0.55 V and the second's 0.20, 0.29, 0.38, 0.45 and 0.49 V at pc's rise in cycles 0 to 4,
 as their CMFB loops start: the switched-capacitor CMFB (circuits/cmfb.sp) moves each step of common-mode
 error by Cs/(Cs + Cc) = 50 fF / 150 fF a cycle, so the error falls to about two thirds a cycle, as the
-figures do (0.26, 0.18, 0.10, 0.05 V below the first integrator's later level). A start-up that brings the integrators' common mode up within the first cycle,
+figures do (in a 12-cycle run of the same deck the first integrator's output common mode is 0.30, 0.23,
+0.15, 0.09 and 0.06 V below the 0.61 V that it reaches by cycle 11). A start-up that brings the integrators' common mode up within the first cycle,
 or a StrongARM input that resolves from 0.1 V, is the next step for it.
