@@ -68,7 +68,8 @@ start-up fault fails the startup row, the layout fault fails LVS, and the logic 
 reset) fails decimator_reset. The model fault (the OTA's PMOS cascode bias diode with its width and length swapped) does
 not fail the sndr row, 77.09 dB at worst (slow_cold), since the SNDR leaves out the DC term that caught it before; it
 is a listed miss in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 15,118 s of CPU in 37.0
-minutes on eight cores, over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The
+minutes on eight cores, and a second CI run of the same decks (commit 23731bb, which ended the same way) 17,897 s in
+44.5 minutes on the same machine, over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The
 crossings are recorded in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.

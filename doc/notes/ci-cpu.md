@@ -214,3 +214,13 @@ at 927.7 us), and slow_hot made 11 and 16 wrong decisions, all decisions against
 threshold (sign failures, not hold failures), and tt -0.25 FS sample 1 one. The grid stays, so this cut is
 not taken; the decision window is where the slow_hot runs need it. Next: the windows trimmed where the
 edges allow, and the clock generator's edges cut (design review, S4).
+
+### CI run of 23731bb: the same decks again
+
+`bash .ci/run` on a clean clone of commit 23731bb (the source of 8ae8a04 with notes, README and the
+pending list's text changed), the same way on the same machine, alone on it, 2026-12-25: SIGNOFF OPEN for
+signoff/suwara.toml (decisions_mismatch and the model fault, as before) and SIGNOFF PASS for
+signoff/integrator1.toml, in 44.5 minutes and 17,897 s of CPU (17,817 s user, 80 s system). Its 18 whole-loop
+runs took the same time points as in the run of 8ae8a04, run for run, but 496 to 652 s of analysis each
+against 425 to 536 s, so this machine's speed moved the whole run by about 2,800 s between two runs of the
+same decks. Against the budget the lower figure is the better estimate of the work, and both are over it.
