@@ -268,26 +268,20 @@ class NearTies(unittest.TestCase):
 
 
 class NearTiesGrid(NearTies):
-    """The near-tie test on the case of the tt dc runs with the step grid."""
+    """The near-tie test on the case of the tt dc runs with the step grid, both inputs listed misses as
+    in the parent class, whose test methods it takes.
+
+    At +0.25 FS the model leaves the transistors' bitstream in cycle 41, before any near-tie, and misses
+    the near-tie of cycle 45, where the transistors' latch input is -0.96 mV although the ideal y of their
+    own x1 and x2 is +60 mV (about +10 mV at the latch input). The deck's adder sums are several mV off a
+    fine-step reference (doc/notes on the step control of the long runs), which the model does not carry.
+    At -0.25 FS the model leaves the transistors' bitstream in cycle 46 and misses the near-ties of cycles
+    67 and 69 after it."""
 
     @classmethod
     def setUpClass(cls):
         cls.case = json.loads(NEAR_TIES_TT_GRID.read_text())
         cls.found = parameters.from_table(cls.case["parameters"], NEAR_TIES_TT_GRID.name)
-
-    # Listed miss: the model leaves the transistors' bitstream in cycle 41, before any near-tie, and misses
-    # the near-tie of cycle 45, where the transistors' latch input is -0.96 mV although the ideal y of their
-    # own x1 and x2 is +60 mV (about +10 mV at the latch input). The deck's adder sums are several mV off a
-    # fine-step reference (doc/notes on the step control of the long runs), which the model does not carry.
-    @unittest.expectedFailure
-    def test_plus_quarter(self):
-        self.check(0.25)
-
-    # Listed miss: the model leaves the transistors' bitstream in cycle 46 and misses the near-ties of
-    # cycles 67 and 69 after it.
-    @unittest.expectedFailure
-    def test_minus_quarter(self):
-        self.check(-0.25)
 
 
 class Spectrum(unittest.TestCase):
