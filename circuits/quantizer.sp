@@ -129,7 +129,7 @@ Cw13 set vss 1f
 Cw14 reset vss 1f
 .ends quantizer
 
-* logic gate of the store, about 0.3 ns into 15 fF at tt
+* logic gate of the store, estimated at about 0.3 ns into its 15 fF at tt (not simulated alone)
 * L = 0.5 um, as the clock generator's taper stage: edges a few times slower than a kit cell's.
 * The series PMOS are six times the NMOS width, so the two edges are about alike.
 .subckt long_nor2 y a b vdd vss
@@ -139,7 +139,8 @@ XMpa mid a vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1
 XMpb y b mid vdd sg13_lv_pmos w=1.8u l=0.5u ng=1
 .ends long_nor2
 
-* dout's driver, the same channels
+* dout's driver, the same channels: the sizes of the clock generator's mid_inverter, defined again here
+* so that the quantizer's file stands alone as one block
 .subckt long_inverter y a vdd vss
 XMn y a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMp y a vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1
