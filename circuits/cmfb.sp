@@ -6,9 +6,13 @@
 xccp outp cmc cap_cmim w=8.16u l=8.16u
 xccn outn cmc cap_cmim w=8.16u l=8.16u
 
-* Cs, 50 fF a side, top plate on the output side
-xcsp tp bp cap_cmim w=5.77u l=5.77u
-xcsn tn bn cap_cmim w=5.77u l=5.77u
+* Cs, 100 fF a side, top plate on the output side
+* Each p1 moves Cs/(Cs + Cc) of the common-mode error onto Cc, half of it with Cs = Cc. With 50 fF (a
+* third) the outputs' common mode was still 0.3 V low in the loop's third cycle after power-up, and the
+* latch, fed from them, decided too late for the store (doc/notes, start-up common mode). Cs loads the
+* outputs in p1 only, where the OTA holds; the p2 settling does not see it.
+xcsp tp bp cap_cmim w=8.16u l=8.16u
+xcsn tn bn cap_cmim w=8.16u l=8.16u
 
 * Charge Cs to vcm - vbcm in p2
 * Gates on the mid-rail nodes use L = 2 um, whose lower VT keeps them on at slow_cold.

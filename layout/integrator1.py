@@ -459,7 +459,7 @@ def draw_cmfb_caps(left_x, y):
     """Cc and Cs of the CMFB, p side, left of the trunks: (net, x, y) of their Metal4 drops."""
     found = []
     x = left_x
-    for size, top_net, bottom_net in ((8.16, "outp", "cmfb_cmc"), (5.77, "tp", "bp_cm")):
+    for size, top_net, bottom_net in ((8.16, "outp", "cmfb_cmc"), (8.16, "tp", "bp_cm")):
         x -= size
         cell = pcell("cmim", w=f"{size}u", l=f"{size}u")
         top.add(gdstk.Reference(cell, (x, y)))
