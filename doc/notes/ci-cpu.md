@@ -224,3 +224,44 @@ signoff/integrator1.toml, in 44.5 minutes and 17,897 s of CPU (17,817 s user, 80
 runs took the same time points as in the run of 8ae8a04, run for run, but 496 to 652 s of analysis each
 against 425 to 536 s, so this machine's speed moved the whole run by about 2,800 s between two runs of the
 same decks. Against the budget the lower figure is the better estimate of the work, and both are over it.
+
+### Attempt 3, outside CI: what the grid's windows and the clock generator's delay line can still give
+
+The grid's windows against the edges they hold, over cycles 8 to 287 of the 18 long runs of the CI run of
+fbb7e3e (ns after clk's fall; pc's rise and fall and p2's rise from the records' pc and p2, the decision
+where the StrongARM's set or reset output crosses half the supply; a working script outside the project
+read them):
+
+| Corner | Windows | pc rises | decisions, median / 99.9 % / latest | pc falls | p2 rises |
+|---|---|---|---|---|---|
+| tt | 7.5-12.5, 17.5-19.5 | 8.27-8.39 | 10.31 / 11.77 / 12.28 | 18.39-18.66 | 18.25-18.53 |
+| fast_hot | 7-12, 17-19 | 8.03 | 10.11 / 11.58 / 11.60 | 18.18-18.26 | 18.09-18.17 |
+| slow_cold | 8.5-14.5, 20-22 | 9.45-9.50 | 12.39 / 15.92 / 16.50 | 20.73-20.85 | 20.53-20.66 |
+| slow_hot | 11-19, 25.5-28.5 | 12.03-12.04 | 14.45 / 16.16 / 16.40 | 27.18-27.22 | 26.98-27.03 |
+
+At tt, fast_hot and slow_cold the decisions already reach the end of the first window (at slow_cold past
+it), so only slow_hot has room: 11.5-16.5 and 26.5-28 ns would drop 5 of its 13 breakpoints a cycle. At
+about 5.8 points a breakpoint (the grid's 15,000 points a run over the 9 breakpoints a cycle at tt) that is
+about 8,400 points in each of the two slow_hot runs, about 2% of the long runs' points, so the windows
+were not narrowed.
+
+The clock generator's delay line (eight slow stages of 2 um channels and four tapers): a copy of the tt
++0.25 FS long run of the CI run of fbb7e3e cut to 48 cycles, once as built and once with the slow
+stages' channels at 0.13 um (so that their edges cost what a kit cell's do; the phases' timing is not
+kept, so this bounds the lever and is no design), `ngspice -b` on this machine:
+
+| Run | Time points | Newton iterations |
+|---|---|---|
+| as built | 12,927 | 52,439 |
+| slow stages at 0.13 um | 11,184 (-13 %) | 43,818 (-16 %) |
+| clock generator alone, 50 cycles (clockgen_long's deck), as built | 12,263 | 45,357 |
+| the same, slow stages at 0.13 um | 9,408 (-23 %) | 35,020 (-23 %) |
+
+A delay line whose edges cost nothing would thus save about 16 % of the long runs' iterations and 23 %
+of clockgen_long's: about 1,330 s and 340 s of the CI run of 8ae8a04, which would still take about
+13,400 s, over the 12,000 s budget. Fewer slow stages would save a part of that. What is left is not the
+step control's or the delay line's: the 40 ns maximum step that the design review asks of every long run
+sets about 98 of a cycle's 270 points, and each point of the 18 runs costs about four Newton iterations of
+the whole loop's 250 PSP devices. This is the third attempt of ci-cpu, which stays open with its best figure
+(15,118 s, the CI run of 8ae8a04) in signoff/pending; on a two-core machine such a run would take about
+126 minutes, and the cuts above would bring it to about 112.

@@ -149,6 +149,44 @@ charges only to a few mV over a hundred cycles. A reltol of 1e-4 would cost abou
 tt +0.25 FS sample 3 at reltol 1e-4, tt +0.25 FS sample 1 halved) wrote one time twice at a breakpoint,
 which benches/reference.py's reader drops; the deck's own 18 runs did not.
 
+## The tighter check with the CMFB's Cs = Cc
+`make tighter NANWATCH=nanwatch.so` again, outside CI, on commit a47c698 (the CMFB's Cs raised to 100 fF, doc/notes,
+common mode of the loop's start-up), the three signoff sim commands of the target at once beside `make reference`
+on the same eight-core "AMD EPYC" machine, 2026-12-25, so that up to 22 runs shared its cores. The last column
+but one is ngspice's analysis time, which is elapsed time: with the cores shared it is about three times a
+run's CPU, so it is no figure for the budget. The decisions were judged with the dc bench's own functions on
+the records (benches/dc.py, transistor_figures), without the model.
+
+The deck's own runs: all 18 go through 288 cycles, and none makes a wrong decision; the start-up cycle that
+decisions_mismatch caught (tt +0.25 FS, sample 3, cycle 2) is now decided and held.
+
+| Run | Error | Wrong decisions | Near-ties | Points | Iterations | analysis time (s), elapsed | Wild iterates |
+|---|---|---|---|---|---|---|---|
+| fast_hot -0.25 FS | 0.00019 FS | 0 | 11 | 81,244 | 313,115 | 1,585 | 857 |
+| fast_hot +0.25 FS | 5.7e-05 FS | 0 | 0 | 81,161 | 311,043 | 1,560 | 930 |
+| slow_cold -0.25 FS | 0.0003 FS | 0 | 2 | 79,471 | 320,250 | 1,589 | 7,009 |
+| slow_cold +0.25 FS | 0.00023 FS | 0 | 4 | 79,614 | 321,274 | 1,597 | 3,660 |
+| slow_hot -0.25 FS | 4.4e-05 FS | 0 | 2 | 80,842 | 312,173 | 1,546 | 590 |
+| slow_hot +0.25 FS | 0.00019 FS | 0 | 5 | 80,532 | 311,976 | 1,575 | 486 |
+| tt -0.25 FS | 1.1e-05 FS | 0 | 0 | 77,879 | 314,388 | 1,581 | 9,414 |
+| tt +0.25 FS | 0.00015 FS | 0 | 3 | 77,677 | 312,089 | 1,608 | 9,372 |
+| tt -0.25 FS, sample 1 | 0.00018 FS | 0 | 70 | 77,711 | 306,744 | 1,493 | 2,198 |
+| tt -0.25 FS, sample 2 | 4.5e-05 FS | 0 | 72 | 77,142 | 300,563 | 1,487 | 704 |
+| tt -0.25 FS, sample 3 | 5.5e-05 FS | 0 | 68 | 76,398 | 305,541 | 1,490 | 701 |
+| tt -0.25 FS, sample 4 | 6.4e-05 FS | 0 | 64 | 76,800 | 306,527 | 1,521 | 557 |
+| tt +0.25 FS, sample 1 | 0.00015 FS | 0 | 75 | 77,367 | 305,043 | 1,499 | 2,370 |
+| tt +0.25 FS, sample 2 | 0.00019 FS | 0 | 80 | 76,984 | 298,156 | 1,432 | 748 |
+| tt +0.25 FS, sample 3 | 2.8e-05 FS | 0 | 68 | 76,382 | 305,330 | 1,520 | 740 |
+| tt +0.25 FS, sample 4 | 0.00013 FS | 0 | 66 | 76,578 | 305,492 | 1,501 | 652 |
+| tt -0.25 FS (dc_start) | 1.4e-05 FS | 0 | 2 | 77,859 | 314,280 | 1,546 | 9,432 |
+| tt +0.25 FS (dc_start) | 9.9e-05 FS | 0 | 5 | 77,653 | 312,121 | 1,548 | 9,420 |
+
+All 18 runs with the grid halved went through 288 cycles as well. Of the runs at reltol 1e-4, which ran
+last, the first to end was fast_hot +0.25 FS, which stopped with 'timestep too small' at 80.0955 us as pc
+fell in cycle 20 (the first stop in any variant of this check since the store's gates). Its wild iterates
+named the StrongARM's reset, whose devices are now of 0.5 um channels (doc/notes, reset of the StrongARM),
+and the check was stopped there, its other reltol 1e-4 runs unfinished, to be run whole on that change.
+
 ## Wild iterates
 Counted by tools/wild_count.py from the logs of the deck's own runs above (nanwatch's WILD lines, a device
 evaluation with a terminal beyond 10 V; the span is the 5 ns after clk's fall or rise in which it falls):

@@ -1,0 +1,41 @@
+# Reset of the StrongARM
+
+## Failure
+In the tighter check on commit a47c698 (the CMFB's Cs = Cc; doc/notes, step control of the long runs), the
+long run of fast_hot +0.25 FS with reltol 1e-4 (one step tighter than the deck's) stopped with 'timestep too
+small' at 80.0955 us, in cycle 20, 17.8 ns after clk's fall, as pc fell. The same run with the deck's reltol
+1e-3 and with the grid halved went through 288 cycles; on commit e4a81fa, before the CMFB change, the reltol
+1e-4 run had gone through as well. So the tighter tolerance did not cause the stop: it moved it onto this run.
+
+## Cause
+The run ran under nanwatch with NANWATCH_WILD=10. It threw 4 wild iterates in its first 80 us (the SR latch's
+NOR gates and the StrongARM's output inverter at 13 V, at 25.4 us), then at 80.0959642 us one Newton iterate
+put the StrongARM's outputs and their kit-cell inverters at 4,566 and 9,128 V, the pc NOR3's series node at
+2,623 V and the SR latch's inputs at 22 and 38 V, and the next iterates went to 1e12 V and NaN. The StrongARM's
+reset devices were PMOS of 0.13 um channels (1 um and 0.3 um wide) that pull its outputs and its xp and xn
+nodes, about 2 fF each, to the supply in tens of picoseconds as pc falls: the fastest edge of the loop, and
+one that the step grid (1 ns breakpoints at fast_hot from 17 to 19 ns after clk's fall) holds only to about
+0.1 to 0.4 ns.
+
+## Fix
+The reset has all of p2 to end, so its four PMOS have 0.5 um channels: 0.5 um wide on xp and xn and 0.15 um
+on the outputs, which keeps xp and xn resetting about three times faster than the outputs (W/L 1 against
+0.3, as before 7.7 against 2.3), the order that an earlier fix set (doc/notes, the quantizer's latch reset).
+Their gate area is about twice the old devices', a few fF more on pc. A 24-cycle copy of the stopping run
+(reltol 1e-4, its netlist changed by hand, under nanwatch) went past the stop with no wild iterate at all, as
+did one with 1 um wide devices of 0.5 um; the latter's gate area would have added about 15 fF to pc, so the
+narrower devices were taken.
+
+The quantizer bench at each corner with the change (`signoff sim signoff/suwara.toml quantizer --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0`, on the schematic of the quantizer and the clock generator):
+
+| Corner | pc high (ns) | latest decision after pc rises (ns) | margin (ns) | pc's fall to p2e's rise (ns) | valid before p2 (ns) | cases held through pc's fall | latch offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.36 | 3.39 | 6.97 | -3.31 | 6.77 | 14 of 14 | -0.018 |
+| slow_cold | 11.61 | 3.72 | 7.89 | -3.45 | 7.52 | 14 of 14 | -0.010 |
+| slow_hot | 15.42 | 3.48 | 11.94 | -4.85 | 11.60 | 14 of 14 | -0.003 |
+| fast_hot | 10.27 | 3.82 | 6.45 | -3.38 | 6.32 | 14 of 14 | -0.014 |
+
+Against the store's gates (doc/notes, gates of the decision store) pc's high time is 0.03 to 0.04 ns shorter
+and the decisions within 0.04 ns, so the step grid's windows, measured on the edges, still hold them. All the
+quantizer rows are met. The long runs with the change are recorded in doc/notes, step control of the long runs.
