@@ -43,12 +43,18 @@ def read_table(path, columns):
 
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: a time column before every vector."""
+    """Columns of an ngspice wrdata file: a time column before every vector.
+
+    At a breakpoint ngspice can write one time two or three times, with values a few nV apart; the rows
+    that repeat the time before them are dropped. A time that goes back fails."""
     table = read_table(path, 2 * len(names))
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes back")
+    table = table[np.concatenate([[True], step > 0])]
+    if len(table) < 2:
+        raise MeasureError(f"{path}: fewer than two times")
+    return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
 def crossings(time, wave, level, rising):

@@ -84,13 +84,8 @@ def compare(reference, run, near_tie, tolerance=STATE_TOLERANCE):
 
 def read_loop(path):
     """A loop record as benches/measure.py reads it, less the rows that repeat the time before them: at a
-    breakpoint of the finer grids ngspice can write one time twice. A time that goes back fails."""
-    raw = measure.read_table(path, 2 * len(measure.LOOP_COLUMNS))
-    step = np.diff(raw[:, 0])
-    if np.any(step < 0):
-        raise measure.MeasureError(f"{path}: time goes back")
-    raw = raw[np.concatenate([[True], step > 0])]
-    return raw[:, 0], {name: raw[:, 2 * index + 1] for index, name in enumerate(measure.LOOP_COLUMNS)}
+    breakpoint ngspice can write one time twice. A time that goes back fails."""
+    return measure.read_wrdata(path, measure.LOOP_COLUMNS)
 
 
 def run_deck(deck, name, params, corner, variant=None):

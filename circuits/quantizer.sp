@@ -83,17 +83,13 @@ XMnp outp outn xp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMnn outn outp xn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMpp outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMpn outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* The reset has all of p2 to end, so its devices have 0.5 um channels: with 0.13 um ones they pulled
-* nodes of about 2 fF up in tens of picoseconds as pc fell, and in a long run at reltol 1e-4 one Newton
-* iterate there threw the latch and its store to kilovolts and the run stopped (doc/notes, reset of the
-* StrongARM). Their gate area is about twice the 0.13 um devices', a few fF more on pc.
-XMrop outp pc vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
-XMron outn pc vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
-* xp and xn reset three times faster than the outputs (W/L 1 against 0.3). When pc fell, the loser's
-* output rose and turned on the winner's NMOS while the winner's xn was still low, the winner's output
-* dipped through the output inverter's threshold and the SR latch lost the decision at fast_hot.
-XMrxp xp pc vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMrxn xn pc vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMrop outp pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMron outn pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* xp and xn reset three times faster than the outputs. When pc fell, the loser's output rose and
+* turned on the winner's NMOS while the winner's xn was still low, the winner's output dipped
+* through the output inverter's threshold and the SR latch lost the decision at fast_hot.
+XMrxp xp pc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMrxn xn pc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * latch output inverters
 * Inverters give both latch outputs the same load in either state of v. Loaded straight by the

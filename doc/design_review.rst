@@ -262,10 +262,10 @@ for the layout's matching and stand open until then.
      - serious
      - The dc bench judges every decision by value: the store must keep the StrongARM's decision at every accepted
        point to the end of p2, with the bit read there equal to it, and the decision must have the sign of the
-       adder's sum outside a near-tie. The long runs' options are unchanged, so the flips are counted, not yet
-       removed.
-     - rows decisions, decisions_mismatch and decisions_start in CI, open in signoff/pending with their figures;
-       unit tests of the decision check.
+       adder's sum outside a near-tie. The long runs hold the step small over the latch's clock (S7), and the
+       CMFB's Cs = Cc brings the integrators' common mode up by half its error a cycle in the start-up.
+     - rows decisions, decisions_mismatch and decisions_start in CI, met in the last CI run recorded in doc/notes (CPU of a CI run); unit tests of
+       the decision check.
    * - S3
      - The agreement bench ran the dc deck a second time at every corner and input, about 3,000 s of CPU.
      - serious
@@ -326,11 +326,11 @@ for the layout's matching and stand open until then.
      - A step grid over pc's rise, the decision, pc's fall and p2's rise, its windows measured at each corner
        (benches/step_grid.py); estimated wire loads on the dc bench's doutb and the clock generator's n1b and n2;
        the store, dout's driver and the reference selects as gates of 0.5 um channels, since with the loads two
-       runs stopped at the kit cells' SR latch.
-     - rows dc, dc_mismatch, decisions, decisions_start and agreement at every corner in CI (met in the CI run of
-       8ae8a04, all 18 long runs through); the tighter check's
-       WILD counts in doc/notes (step control of the long runs); decisions_mismatch, long-run-reference and
-       wild-iterates in signoff/pending.
+       runs stopped at the kit cells' SR latch; the CMFB's Cs = Cc, since one mismatch run decided late at the
+       start-up's latch input common mode of 0.20 V.
+     - rows dc, dc_mismatch, decisions, decisions_mismatch, decisions_start and agreement at every corner in CI
+       (met in the last CI run recorded in doc/notes (CPU of a CI run), all 18 long runs through); the tighter check's WILD counts in doc/notes
+       (step control of the long runs); long-run-reference and wild-iterates in signoff/pending.
    * - S10
      - A step control that moved a stop onto tt -0.25 FS would let function_tt, power or dc_start go pending.
      - serious
@@ -350,8 +350,10 @@ for the layout's matching and stand open until then.
      - serious
      - The grid covers only the windows that the edges need at each corner (9 to 13 breakpoints a cycle), and
        clockgen_long takes none, since it holds no latch and ran its 1000 cycles at every corner without it.
-     - the CPU of the CI run of 8ae8a04 in doc/notes (CPU of a CI run): 15,118 s, over the 12,000 s, so ci-cpu
-       stays open in signoff/pending with the windows and the clock generator's edges as its next attempts.
+     - the CPU of the CI run of 8ae8a04 in doc/notes (CPU of a CI run): 15,118 s, over the 12,000 s. The windows
+       against the edges they hold and the clock generator's delay line were measured as the third attempt
+       (even a delay line at no cost would leave about 13,400 s), so ci-cpu stays open in signoff/pending with
+       its best figure.
    * - s2
      - pc falls 0.14 ns after p2 rises at fast_hot, with no margin shown for the store through that edge.
      - minor

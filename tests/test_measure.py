@@ -171,6 +171,22 @@ class InputTest(unittest.TestCase):
                                   capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)
 
+    def test_repeated_time_dropped(self):
+        print("measure: a time written two or three times is read once; a time that goes back fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "dc.txt"
+            times = [k * 1e-9 for k in range(20)]
+            rows = times[:10] + [times[9], times[9]] + times[10:]
+            np.savetxt(path, [[t, k, t, 2 * k] for k, t in enumerate(rows)])
+            time, waves = measure.read_wrdata(path, ["a", "b"])
+            self.assertEqual(len(time), 20)
+            self.assertEqual(waves["a"][9], 9.0)
+            self.assertEqual(waves["a"][10], 12.0)
+            rows = times[:10] + [times[5]] + times[10:]
+            np.savetxt(path, [[t, k, t, 2 * k] for k, t in enumerate(rows)])
+            with self.assertRaisesRegex(measure.MeasureError, "goes back"):
+                measure.read_wrdata(path, ["a", "b"])
+
     def test_wrong_column_count_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "dc.txt"

@@ -184,8 +184,10 @@ decisions_mismatch caught (tt +0.25 FS, sample 3, cycle 2) is now decided and he
 All 18 runs with the grid halved went through 288 cycles as well. Of the runs at reltol 1e-4, which ran
 last, the first to end was fast_hot +0.25 FS, which stopped with 'timestep too small' at 80.0955 us as pc
 fell in cycle 20 (the first stop in any variant of this check since the store's gates). Its wild iterates
-named the StrongARM's reset, whose devices are now of 0.5 um channels (doc/notes, reset of the StrongARM),
-and the check was stopped there, its other reltol 1e-4 runs unfinished, to be run whole on that change.
+named the StrongARM's reset, and the check was stopped there, its other reltol 1e-4 runs unfinished, to try
+reset devices of 0.5 um channels; with them the deck's own tt +0.25 FS run stopped in CI, so they were not
+kept (doc/notes, reset of the StrongARM). The reltol 1e-4 runs of this commit's circuit other than fast_hot
++0.25 FS were not run to their end, and the reference was not run on it.
 
 ## Wild iterates
 Counted by tools/wild_count.py from the logs of the deck's own runs above (nanwatch's WILD lines, a device

@@ -17,17 +17,17 @@ nodes, about 2 fF each, to the supply in tens of picoseconds as pc falls: the fa
 one that the step grid (1 ns breakpoints at fast_hot from 17 to 19 ns after clk's fall) holds only to about
 0.1 to 0.4 ns.
 
-## Fix
-The reset has all of p2 to end, so its four PMOS have 0.5 um channels: 0.5 um wide on xp and xn and 0.15 um
-on the outputs, which keeps xp and xn resetting about three times faster than the outputs (W/L 1 against
-0.3, as before 7.7 against 2.3), the order that an earlier fix set (doc/notes, the quantizer's latch reset).
-Their gate area is about twice the old devices', a few fF more on pc. A 24-cycle copy of the stopping run
-(reltol 1e-4, its netlist changed by hand, under nanwatch) went past the stop with no wild iterate at all, as
-did one with 1 um wide devices of 0.5 um; the latter's gate area would have added about 15 fF to pc, so the
-narrower devices were taken.
+## Attempt: reset devices of 0.5 um channels, not kept
+The reset has all of p2 to end, so its four PMOS were given 0.5 um channels: 0.5 um wide on xp and xn and
+0.15 um on the outputs, which keeps xp and xn resetting about three times faster than the outputs (W/L 1
+against 0.3, as before 7.7 against 2.3), the order that an earlier fix set (doc/notes, the quantizer's latch
+reset), at about twice the old devices' gate area on pc. A 24-cycle copy of the stopping run (reltol 1e-4,
+its netlist changed by hand, under nanwatch) went past the stop with no wild iterate at all, as did one with
+1 um wide devices of 0.5 um (whose gate area would have added about 15 fF to pc).
 
 The quantizer bench at each corner with the change (`signoff sim signoff/suwara.toml quantizer --corner
-tt,slow_cold,slow_hot,fast_hot --samples 0`, on the schematic of the quantizer and the clock generator):
+tt,slow_cold,slow_hot,fast_hot --samples 0`, on the schematic of the quantizer and the clock generator) met
+every quantizer row, with the latch's clock as before within 0.04 ns:
 
 | Corner | pc high (ns) | latest decision after pc rises (ns) | margin (ns) | pc's fall to p2e's rise (ns) | valid before p2 (ns) | cases held through pc's fall | latch offset (mV) |
 |---|---|---|---|---|---|---|---|
@@ -36,6 +36,16 @@ tt,slow_cold,slow_hot,fast_hot --samples 0`, on the schematic of the quantizer a
 | slow_hot | 15.42 | 3.48 | 11.94 | -4.85 | 11.60 | 14 of 14 | -0.003 |
 | fast_hot | 10.27 | 3.82 | 6.45 | -3.38 | 6.32 | 14 of 14 | -0.014 |
 
-Against the store's gates (doc/notes, gates of the decision store) pc's high time is 0.03 to 0.04 ns shorter
-and the decisions within 0.04 ns, so the step grid's windows, measured on the edges, still hold them. All the
-quantizer rows are met. The long runs with the change are recorded in doc/notes, step control of the long runs.
+But in the CI run of that change (`bash .ci/run` on a clean clone of commit b8a44d4, 2026-12-25, SIGNOFF FAIL
+for signoff/suwara.toml) the deck's own tt +0.25 FS dc run stopped with 'timestep too small' at 798.846 us,
+in cycle 204, 18.0 ns after clk's fall as p2 rose, so function_tt, power, dc and agreement lost a figure;
+the other 17 long runs went through 288 cycles with no wrong decision. The same deck under nanwatch stopped
+at the same time: before it, its wild iterates were those of the deck's runs without the change (about two
+a cycle at each of the p2 driver, p2b, n2, the pc NOR3 and the switches that p2 drives, 5 to 10 ns after
+clk's rise, where p2 falls), and the fatal iterate put p2 at 25.9 V, the pc NOR3's output and series nodes
+at 89 to 288 V and the StrongARM at up to 1.8e4 V. A change that a long run with the deck's options does
+not survive does not land (design review, S10), so the reset devices are as before and the reltol 1e-4 stop
+stays open in signoff/pending (long-run-reference). Both stops are one Newton iterate that diverges at the
+edges of pc and p2, whose drivers are kit cells of 0.13 um channels (the pc NOR3, the p2 and p2b inverters)
+that switch the switches' gates and the StrongARM's tail and resets: drivers of those edges that a step of
+0.1 to 0.4 ns can follow are the next step, judged by all 18 long runs and the tighter check.
