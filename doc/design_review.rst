@@ -264,7 +264,7 @@ for the layout's matching and stand open until then.
        point to the end of p2, with the bit read there equal to it, and the decision must have the sign of the
        adder's sum outside a near-tie. The long runs hold the step small over the latch's clock (S7), and the
        CMFB's Cs = Cc brings the integrators' common mode up by half its error a cycle in the start-up.
-     - rows decisions, decisions_mismatch and decisions_start in CI, met in the last CI run recorded in doc/notes (CPU of a CI run); unit tests of
+     - rows decisions, decisions_mismatch and decisions_start in CI, met in the CI run of 0bb383f; unit tests of
        the decision check.
    * - S3
      - The agreement bench ran the dc deck a second time at every corner and input, about 3,000 s of CPU.
@@ -329,7 +329,7 @@ for the layout's matching and stand open until then.
        runs stopped at the kit cells' SR latch; the CMFB's Cs = Cc, since one mismatch run decided late at the
        start-up's latch input common mode of 0.20 V.
      - rows dc, dc_mismatch, decisions, decisions_mismatch, decisions_start and agreement at every corner in CI
-       (met in the last CI run recorded in doc/notes (CPU of a CI run), all 18 long runs through); the tighter check's WILD counts in doc/notes
+       (met in the CI run of 0bb383f, all 18 long runs through); the tighter check's WILD counts in doc/notes
        (step control of the long runs); long-run-reference and wild-iterates in signoff/pending.
    * - S10
      - A step control that moved a stop onto tt -0.25 FS would let function_tt, power or dc_start go pending.

@@ -26,32 +26,32 @@ holds it. Every other leaf is its schematic (transistor level with estimated wir
 behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
 from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
 
-The extracted figures are from `bash .ci/run` on a clean clone of commit 8ae8a04 beside the locked limits, 2026-12-25,
-which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: the row decisions_mismatch and the model fault are
-open in signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS). The schematic figures are from `signoff sim` with
-integrator1 from its schematic, 2026-12-24, of the source before the dc command bench, the step grid of the long runs
-and the store's gates of 0.5 um channels; the model rows have no schematic figure of the present model. Each is the
+The extracted figures are from `bash .ci/run` on a clean clone of commit 0bb383f beside the locked limits, 2026-12-25,
+which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: every row met, the model fault a listed miss in
+signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS). The schematic figures are from `signoff sim` with
+integrator1 from its schematic, 2026-12-24, of the source before the dc command bench, the step grid of the long runs,
+the store's gates of 0.5 um channels and the CMFB's Cs = Cc; the model rows have no schematic figure of the present model. Each is the
 worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise.
 
 | Row | Limit | First integrator on its schematic | First integrator extracted | Status |
 |---|---|---|---|---|
-| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.000089 FS | met |
+| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00015 FS | met |
 | dc, bitstream mean error | at most 0.03 FS | 0.0079 FS, three runs stop | 0.00030 FS (slow_cold), all eight runs through 288 cycles | met |
-| dc_mismatch | at most 0.03 FS | | 0.00017 FS, all eight samples through | met |
+| dc_mismatch | at most 0.03 FS | | 0.00019 FS, all eight samples through | met |
 | decisions, decisions_start (project rows) | 0 cycles | | 0 in every dc and dc_start run | met |
-| decisions_mismatch (project row) | 0 cycles | | 1, in start cycle 2 of tt +0.25 FS sample 3, a late decision at a latch input common mode of 0.20 V that the store does not take | open |
+| decisions_mismatch (project row) | 0 cycles | | 0 in every mismatch sample | met |
 | power | at most 25 uW | | 17.75 uW (tt) | met |
-| sndr (model) | at least 74 dB | | 77.4 dB (fast_hot) | met |
-| sndr_goal (model, stretch) | at least 77 dB | | 77.4 dB | printed, met |
-| cds_benefit (model, stretch) | at least 10 dB | | -1.9 dB (fast_hot) | printed, missed |
-| agreement | at most 10 % | | 5.1 % (fast_hot -0.25 FS), 0.43 % to 5.1 % over the eight runs | met |
-| ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.8 dB (slow_cold) | met |
-| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 89.9 deg (fast_hot) | met |
+| sndr (model) | at least 74 dB | | 78.2 dB (fast_hot) | met |
+| sndr_goal (model, stretch) | at least 77 dB | | 78.2 dB | printed, met |
+| cds_benefit (model, stretch) | at least 10 dB | | -2.2 dB (slow_hot) | printed, missed |
+| agreement | at most 10 % | | 9.4 % (fast_hot -0.25 FS), 0.46 % to 9.4 % over the eight runs | met |
+| ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.3 dB (slow_cold) | met |
+| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 88.6 deg (fast_hot) | met |
 | settle, with the bias block | at most 1.6 us | 1.22 us (slow_cold) | 1.35 us (slow_cold) | met |
 | settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.15 us (slow_hot) | met |
-| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.39 %, 0.157 | 0.42 %, 0.161 | met |
-| dc_start (project row) | at most 0.03 FS | | 0.000089 FS (tt) | met |
-| ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 87.1 deg, 83.2 deg (fast_hot) | met |
+| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.39 %, 0.157 | 0.42 %, 0.160 | met |
+| dc_start (project row) | at most 0.03 FS | | 0.000099 FS (tt) | met |
+| ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 88.4 deg, 81.8 deg (fast_hot) | met |
 | startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
 | latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.018 mV (tt); 9.04 mV over eight tt samples | met |
 | clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 6.35 ns before p2 (fast_hot), 1000 cycles at every corner | met |
@@ -59,18 +59,17 @@ worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless th
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns | met |
 | flow_routing | 0 violations | | 0 | met |
 | decimator_power (stretch, no limit) | | | 7.38 uW at typical | printed |
-| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, 85 devices and 24 ports match, 1595 fF of wiring | met |
+| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, 85 devices and 24 ports match, 1598 fF of wiring | met |
 
 All 18 long runs (eight dc runs, eight mismatch samples and two dc_start runs) go through their 288 cycles with the
-step grid over the latch's clock, and the dc bench finds one wrong decision in them (doc/notes, step control of the
-long runs, and gates of the decision store). Three of the four planted faults are caught in the same CI run: the
-start-up fault fails the startup row, the layout fault fails LVS, and the logic fault (a comb register left out of the
-reset) fails decimator_reset. The model fault (the OTA's PMOS cascode bias diode with its width and length swapped) does
-not fail the sndr row, 77.09 dB at worst (slow_cold), since the SNDR leaves out the DC term that caught it before; it
-is a listed miss in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 15,118 s of CPU in 37.0
-minutes on eight cores, and a second CI run of the same decks (commit 23731bb, which ended the same way) 17,897 s in
-44.5 minutes on the same machine, over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The
-crossings are recorded in doc/crossings.md.
+step grid over the latch's clock, and the dc bench finds no wrong decision in them (doc/notes, step control of the
+long runs, gates of the decision store, and common mode of the loop's start-up). Three of the four planted faults are
+caught in the same CI run: the start-up fault fails the startup row, the layout fault fails LVS, and the logic fault (a
+comb register left out of the reset) fails decimator_reset. The model fault (the OTA's PMOS cascode bias diode with its
+width and length swapped) does not fail the sndr row, 77.8 dB at worst (slow_cold), since the SNDR leaves out the DC
+term that caught it before; it is a listed miss in signoff/pending (doc/notes, the model's offset and SNDR). The CI run
+took 13,761 s of CPU in 34.0 minutes on eight cores ("AMD EPYC"), over the 12,000 s budget, which stays open as ci-cpu
+after three attempts (doc/notes, CPU of a CI run). The crossings are recorded in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 

@@ -265,3 +265,19 @@ sets about 98 of a cycle's 270 points, and each point of the 18 runs costs about
 the whole loop's 250 PSP devices. This is the third attempt of ci-cpu, which stays open with its best figure
 (15,118 s, the CI run of 8ae8a04) in signoff/pending; on a two-core machine such a run would take about
 126 minutes, and the cuts above would bring it to about 112.
+
+## CI runs of the CMFB change
+
+`bash .ci/run` on clean clones, under `/usr/bin/time -v`, 2026-12-25, each alone on the machine (nproc 8,
+"AMD EPYC", 8 cores of one thread):
+
+| Commit | Result | CPU, user and system | Wall time |
+|---|---|---|---|
+| b8a44d4 (the CMFB's Cs = Cc and the StrongARM's reset of 0.5 um channels) | SIGNOFF FAIL: the tt +0.25 FS dc run stopped at 798.8 us, and the tt +0.25 FS sample 2 record held one time three times, which the dc bench's reader then refused | 14,420 s | 35.9 min |
+| 0bb383f (the reset as before, the reader fixed) | SIGNOFF OPEN for signoff/suwara.toml (every row met, the model fault a listed miss), SIGNOFF PASS for signoff/integrator1.toml | 13,761 s | 34.0 min |
+
+In the run of 0bb383f the 16 dc runs took 409 to 461 s of analysis each and the two dc_start runs 434 and
+439 s, with 76,382 to 81,244 points and 298,156 to 321,274 Newton iterations, against 425 to 536 s in the
+CI run of 8ae8a04 for about the same points: the 1,357 s less than that run is mostly this machine's speed,
+which moved the same decks by 2,800 s before. 13,761 s is over the 12,000 s budget; on two cores it would
+take about 115 minutes, near CI's 120. ci-cpu stays open with it, after the three attempts above.
