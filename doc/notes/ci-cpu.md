@@ -259,12 +259,13 @@ kept, so this bounds the lever and is no design), `ngspice -b` on this machine:
 
 A delay line whose edges cost nothing would thus save about 16 % of the long runs' iterations and 23 %
 of clockgen_long's: about 1,330 s and 340 s of the CI run of 8ae8a04, which would still take about
-13,400 s, over the 12,000 s budget. Fewer slow stages would save a part of that. What is left is not the
+13,400 s, and about 1,230 s and 290 s of the CI run of 0bb383f below (7,697 s of long-run analysis, about
+1,240 s of clockgen_long), which would still take about 12,200 s, over the 12,000 s budget. Fewer slow stages would save a part of that. What is left is not the
 step control's or the delay line's: the 40 ns maximum step that the design review asks of every long run
 sets about 98 of a cycle's 270 points, and each point of the 18 runs costs about four Newton iterations of
 the whole loop's 250 PSP devices. This is the third attempt of ci-cpu, which stays open with its best figure
-(15,118 s, the CI run of 8ae8a04) in signoff/pending; on a two-core machine such a run would take about
-126 minutes, and the cuts above would bring it to about 112.
+in signoff/pending; on a two-core machine the CI run of 8ae8a04 would take about 126 minutes, and even a
+delay line at no cost would leave about 112.
 
 ## CI runs of the CMFB change
 
