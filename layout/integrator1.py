@@ -13,7 +13,10 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 PCELLS = ROOT / "build" / "pcells"
 OUTPUT = ROOT / "build" / "gds" / "integrator1.gds"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# The kit is where PDK_ROOT says; there is no default folder
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout: PDK_ROOT is not set; it names the folder that holds ihp-sg13g2")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)

@@ -12,7 +12,9 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "build" / "gds" / "integrator1.gds"
 PICTURE = ROOT / "doc" / "integrator1_layout.png"
-COLOURS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("picture: PDK_ROOT is not set; it names the folder that holds ihp-sg13g2")
+COLOURS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 if not LAYOUT.exists():
     sys.exit(f"picture: no {LAYOUT.relative_to(ROOT)}; run make layout first")
