@@ -32,6 +32,16 @@ class Folders(unittest.TestCase):
             self.assertIn("no such runs folder", errors.getvalue())
             self.assertFalse(out.exists())
 
+    def test_footnote_names_no_machine_folder(self):
+        print("plots test: a run folder named from the runs folder down")
+        with tempfile.TemporaryDirectory() as folder:
+            runs = Path(folder) / "build" / "signoff" / "suwara" / "spec"
+            (runs / "model" / "slow_hot").mkdir(parents=True)
+            self.assertEqual(plots.named(runs / "model" / "slow_hot", runs), "spec/model/slow_hot")
+            self.assertNotIn(folder, plots.named(runs / "model" / "slow_hot", runs))
+            with self.assertRaisesRegex(plots.PlotError, "not in the runs folder"):
+                plots.named(Path(folder), runs)
+
     def test_missing_corner_fails(self):
         print("plots test: a missing corner")
         with tempfile.TemporaryDirectory() as folder:

@@ -32,6 +32,15 @@ class PlotError(Exception):
     pass
 
 
+def named(folder, runs):
+    """A run folder as the footnotes name it: from the signoff run's spec folder down, never a folder of one machine."""
+    folder, runs = Path(folder).resolve(), Path(runs).resolve()
+    try:
+        return str(Path(runs.name) / folder.relative_to(runs))
+    except ValueError:
+        raise PlotError(f"{folder} is not in the runs folder {runs}")
+
+
 def corner_folders(runs, bench_name):
     """Folder of every corner of one bench, all of them present."""
     runs = Path(runs)
@@ -205,7 +214,7 @@ def main(argv=None):
     # Draw the output spectrum at the worst corner
     folder = model_folders[worst]
     print(f"plots: model_spectrum.png from {folder}")
-    figure, axes = new_figure(pyplot, [MODEL_NOTE, f"{args.run_name}: {folder}"])
+    figure, axes = new_figure(pyplot, [MODEL_NOTE, f"{args.run_name}: {named(folder, runs)}"])
     axes.semilogx(frequency, dbfs, linewidth=0.5, label=f"{bench.LEVEL_DBFS:g} dBFS tone, SNDR {sndr_db:.1f} dB")
     axes.axvline(bench.SAMPLE_RATE / (2 * spectrum.OSR), color="tab:red", linestyle="--", linewidth=0.8,
                  label="band edge, 1 kHz")
@@ -221,7 +230,7 @@ def main(argv=None):
 
     # Draw SNDR against input level at the worst corner
     print(f"plots: model_sndr_level.png from {folder}")
-    figure, axes = new_figure(pyplot, [MODEL_NOTE, f"{args.run_name}: {folder}"])
+    figure, axes = new_figure(pyplot, [MODEL_NOTE, f"{args.run_name}: {named(folder, runs)}"])
     axes.plot(LEVELS_DBFS, sweep[loop.HOLDING], marker="o", markersize=3, label="holding CDS")
     axes.plot(LEVELS_DBFS, sweep[loop.PLAIN], marker="s", markersize=3, linestyle="--", label="plain integrator")
     axes.set_xlabel("Input level (dBFS)")
@@ -235,7 +244,7 @@ def main(argv=None):
     # Draw the OTA1 gain at every corner
     folder = runs / "model"
     print(f"plots: ota1_curve.png from {folder}")
-    figure, axes = new_figure(pyplot, [MODEL_NOTE, f"{args.run_name}: {folder}"])
+    figure, axes = new_figure(pyplot, [MODEL_NOTE, f"{args.run_name}: {named(folder, runs)}"])
     for corner, (output, gain_db) in gains.items():
         axes.plot(output, gain_db, marker=".", markersize=3, label=corner)
     axes.set_xlabel("Differential output (V)")
@@ -249,7 +258,7 @@ def main(argv=None):
     # Draw the settling at every corner
     folder = runs / "settle"
     print(f"plots: settling.png from {folder}")
-    figure, axes = new_figure(pyplot, [f"{args.run_name}: {folder}"])
+    figure, axes = new_figure(pyplot, [f"{args.run_name}: {named(folder, runs)}"])
     for corner, (elapsed_us, share, figures) in settling.items():
         axes.semilogy(elapsed_us, np.maximum(share, 1e-7), linewidth=0.8,
                       label=f"{corner}, {figures['settling_us']:.2f} us")
