@@ -244,8 +244,8 @@ Review of the second landing and of the first long-run options
 
 The second landing was read again as a design review, with its dc runs repeated on copies of their run folders, and
 so was a change of the long runs' options (chgtol 1e-16) that did not land. The rows below are the findings that the
-dc bench covers. S4, S7, S10 to S12 and s2 were worked with the step control of the long runs; S2, s1 and s3 are
-for the layout's matching and stand open until then.
+dc bench covers. S4, S7, S10 to S12 and s2 were worked with the step control of the long runs, and s1 and s3 with
+the layout's matching; S2 stands open.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,33 @@ for the layout's matching and stand open until then.
        p2e's rise and the cases whose store holds through pc's fall: p2e rises 3.3 to 4.9 ns before pc falls, the
        margin is 6.5 to 11.9 ns and the store holds in 14 of 14 cases at every corner.
      - the quantizer bench at every corner in CI; the decisions rows.
+   * - S2
+     - The stops were moved, not removed: a layout with guard rings and interdigitated mirrors passed DRC, LVS and
+       the settle row, but moved the long runs' stops (4 of 8 dc and 4 of 8 mismatch runs), so it was taken out
+       again, and the model fault was missed on its netlist.
+     - serious
+     - Open. The long runs now hold the step small over the latch's clock, with the store's gates and the CMFB's
+       Cs = Cc (S7). The rings and the interdigitated mirrors, drawn again on branch layout-matching, pass DRC,
+       LVS and the settle row, and in their CI run (commit b78e467) 17 of the 18 long runs went through with no
+       wrong decision; the mismatch sample 2 at +0.25 FS stopped as pc fell and p2 rose, where two other stops of
+       the same day came (doc/notes, reset of the StrongARM). The model fault's SNDR on that layout is 77.87 to
+       80.23 dB over the corners, above the sndr row's 74 dB: it stays a listed miss, since it moves the model's
+       offset, which the SNDR leaves out (doc/notes, the model's offset and SNDR).
+     - layout-matching and long-run-reference in signoff/pending.
+   * - s1
+     - Machine paths stood in committed files: the datasheet plots' footers named an absolute run folder, and the
+       note on the first cut of the drawn first integrator named three.
+     - minor
+     - The plots' footers name the run by its command and commit and the folder from the signoff run's spec
+       folder down (tools/datasheet_plots.py), and the layout scripts take the kit from PDK_ROOT alone, with no
+       default folder. The plots themselves are redrawn from the CI run that lands the layout.
+     - unit test of the plots' footnote name.
+   * - s3
+     - The settle bench's operating point converged only by ngspice's fallback to a transient, which can leave a
+       latch or a start-up in a wrong state.
+     - minor
+     - With all phases open at t = 0 no operating point converges (gmin and source stepping fail, with 1 TOhm
+       ties on N and cmc as well), so both settle decks start from every node at 0 V (uic), as the long runs do,
+       and say so; from zero, x1 starts the walk at cycle 0's lift, as the walk assumes (doc/notes, start of the
+       settle decks).
+     - rows settle, hold_slope and cds_residual in CI (signoff/suwara.toml and signoff/integrator1.toml).
