@@ -8,8 +8,9 @@ xccn outn cmc cap_cmim w=8.16u l=8.16u
 
 * Cs, 100 fF a side, top plate on the output side
 * Each p1 moves Cs/(Cs + Cc) of the common-mode error onto Cc, half of it with Cs = Cc. With 50 fF (a
-* third) the outputs' common mode was still 0.3 V low in the loop's third cycle after power-up, and the
-* latch, fed from them, decided too late for the store (doc/notes, start-up common mode). Cs loads the
+* third) the first integrator's output common mode was 0.30, 0.23 and 0.15 V low in the loop's first three
+* cycles after power-up, and the latch, fed from the outputs, once decided too late for the store
+* (doc/notes, common mode of the loop's start-up). Cs loads the
 * outputs in p1 only, where the OTA holds; the p2 settling does not see it.
 xcsp tp bp cap_cmim w=8.16u l=8.16u
 xcsn tn bn cap_cmim w=8.16u l=8.16u
