@@ -26,7 +26,7 @@ holds it. Every other leaf is its schematic (transistor level with estimated wir
 behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
 from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
 
-The extracted figures are from `bash .ci/run` on a clean clone of commit 0bb383f beside the locked limits, 2026-12-25,
+The extracted figures are from `bash .ci/run` on a clean clone of commit 788a92a beside the locked limits, 2026-12-25,
 which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: every row met, the model fault a listed miss in
 signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS). The schematic figures are from `signoff sim` with
 integrator1 from its schematic, 2026-12-24, of the source before the dc command bench, the step grid of the long runs,
@@ -49,7 +49,7 @@ worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless th
 | ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 88.6 deg (fast_hot) | met |
 | settle, with the bias block | at most 1.6 us | 1.22 us (slow_cold) | 1.35 us (slow_cold) | met |
 | settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.15 us (slow_hot) | met |
-| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.39 %, 0.157 | 0.42 %, 0.160 | met |
+| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.39 %, 0.157 | 0.42 %, 0.158 (settle deck started from zero) | met |
 | dc_start (project row) | at most 0.03 FS | | 0.000099 FS (tt) | met |
 | ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 88.4 deg, 81.8 deg (fast_hot) | met |
 | startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
@@ -68,7 +68,8 @@ caught in the same CI run: the start-up fault fails the startup row, the layout 
 comb register left out of the reset) fails decimator_reset. The model fault (the OTA's PMOS cascode bias diode with its
 width and length swapped) does not fail the sndr row, 77.8 dB at worst (slow_cold), since the SNDR leaves out the DC
 term that caught it before; it is a listed miss in signoff/pending (doc/notes, the model's offset and SNDR). The CI run
-took 13,761 s of CPU in 34.0 minutes on eight cores ("AMD EPYC"), over the 12,000 s budget, which stays open as ci-cpu
+took 14,617 s of CPU in 36.0 minutes on eight cores ("AMD EPYC"; 13,761 s in 34.0 minutes for the same long runs in the
+CI run of 0bb383f), over the 12,000 s budget, which stays open as ci-cpu
 after three attempts (doc/notes, CPU of a CI run). The crossings are recorded in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.

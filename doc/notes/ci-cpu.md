@@ -276,6 +276,7 @@ delay line at no cost would leave about 112.
 |---|---|---|---|
 | b8a44d4 (the CMFB's Cs = Cc and the StrongARM's reset of 0.5 um channels) | SIGNOFF FAIL: the tt +0.25 FS dc run stopped at 798.8 us, and the tt +0.25 FS sample 2 record held one time three times, which the dc bench's reader then refused | 14,420 s | 35.9 min |
 | 0bb383f (the reset as before, the reader fixed) | SIGNOFF OPEN for signoff/suwara.toml (every row met, the model fault a listed miss), SIGNOFF PASS for signoff/integrator1.toml | 13,761 s | 34.0 min |
+| 788a92a (0bb383f with the settle decks started from zero, and notes) | the same | 14,617 s | 36.0 min |
 
 In the run of 0bb383f the 16 dc runs took 409 to 461 s of analysis each and the two dc_start runs 434 and
 439 s, with 76,382 to 81,244 points and 298,156 to 321,274 Newton iterations, against 425 to 536 s in the
