@@ -24,7 +24,8 @@ input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 
 The first integrator is drawn (layout/integrator1.py) and simulated from its extracted netlist in every bench that
 holds it. Every other leaf is its schematic (transistor level with estimated wire loads). The SNDR rows come from the
 behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
-from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side.
+from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side, but its
+tables and plots are still those of the CI run of ed5096f (datasheet in signoff/pending).
 
 The extracted figures are from `bash .ci/run` on a clean clone of commit 788a92a beside the locked limits, 2026-12-25,
 which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: every row met, the model fault a listed miss in
