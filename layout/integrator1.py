@@ -26,11 +26,19 @@ M3_TEXT = (30, 25)
 
 UNIT = 18.26
 SAME_GAP = 1.1
-WELL_GAP = 3.2
+GROUP_GAP = 1.8
 UNIT_PITCH_X = 20.96
 UNIT_PITCH_Y = 27.0
 TRACK_PITCH = 0.6
 ARRAY_TRACK_PITCH = 0.8
+
+# Tie rings: a group's shapes may stand OVERHANG past its outer devices, and the ring keeps RING_GAP from them
+# RING_GAP is the kit's nBuLay spacing to N+Activ (NBL.e), because the ntap1 cells in a group draw nBuLay.
+OVERHANG = 0.4
+RING_GAP = 1.0
+RING_SIDE = OVERHANG + RING_GAP
+RING_WIDTH = 0.3
+WELL_EDGE = 0.3
 
 library = gdstk.Library("suwara", unit=1e-6, precision=1e-9)
 top = gdstk.Cell("integrator1")
@@ -124,8 +132,9 @@ class Place:
 class Mos:
     gate_slot = 0.5
 
-    def __init__(self, kind, w, l, drain, gate, source, fingers=1):
+    def __init__(self, kind, w, l, drain, gate, source, fingers=1, drains=None, twin=None):
         self.kind, self.nets = kind, (drain, gate, source)
+        self.drains, self.twin = drains, twin or {}
         self.cell = pcell(kind, w=w, l=l, ng=fingers)
         self.active = max(shapes(self.cell, ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
         self.width = self.active[1][0]
@@ -144,13 +153,14 @@ class Mos:
         h = self.height
 
         # Tap every strip with a via pad
+        drains = self.drains or [drain] * (len(self.strips) // 2)
         for index, strip in enumerate(self.strips):
             centre = (strip[0][0] + strip[1][0]) / 2
             level = h - 0.25
             place.box(M1, centre - 0.105, level - 0.145, centre + 0.105, level + 0.145)
             x = snap(place.x(centre))
             via(V1, x, level, 0.19)
-            risers.append((source if index % 2 == 0 else drain, x, level - 0.145))
+            risers.append((source if index % 2 == 0 else drains[index // 2], x, level - 0.145))
 
         # Join the fingers above the channel and contact them
         first = self.fingers[0]
@@ -191,7 +201,7 @@ class Inverter:
     def __init__(self, output, input):
         self.nets = (output, input)
         self.cell = stdcell("sg13g2_inv_1")
-        self.width, self.height = 1.44, 3.78
+        self.width, self.height = 2.3, 3.78
 
     def left_margin(self):
         return 0.9
@@ -222,12 +232,28 @@ def mirror_nets(item):
     swap = {"ap": "an", "sump": "sumn", "fp": "fn", "hp": "hn", "xp": "xn", "tp": "tn", "bp_cm": "bn_cm",
             "vinp": "vinn", "dpb": "dnb", "dp": "dn", "dn": "dp", "foldp": "foldn", "ota_outp": "ota_outn",
             "topp": "topn", "outp": "outn"}
+    swap.update({n_net: p_net for p_net, n_net in list(swap.items())})
     if isinstance(item, Tap):
         return item
     twin = copy.copy(item)
     twin.nets = tuple(swap.get(net, net) for net in item.nets)
+    if getattr(item, "drains", None):
+        twin.drains = [swap.get(net, net) for net in item.drains]
+    if getattr(item, "twin", None):
+        drain, gate, source = twin.nets
+        twin.nets = (drain, item.twin.get("gate", gate), source)
+        twin.drains = item.twin.get("drains", twin.drains)
     return twin
 
+
+# Interdigitated mirrors across the halves
+# The fixed sinks (xmsfp, xmsfn) share one device in the p half with drains A B B A, and the common-mode
+# sinks (xmscp, xmscn) its mirror image in the n half. The top sources (xmtopp, xmtopn) take two fingers a
+# side, and the n-half device keeps the p-half drain order, so the four drains run A B, B A across the row.
+sinks = Mos("nmos", "16u", "2u", "foldp", "ib", "vss", fingers=8, drains=["foldp", "foldn", "foldn", "foldp"],
+            twin={"gate": "cmc"})
+tops = Mos("pmos", "8u", "2u", "topp", "bp", "vdd", fingers=4, drains=["topp", "topn"],
+           twin={"drains": ["topp", "topn"]})
 
 # Devices of the p half, from the outer edge inward; the n half is its mirror image
 
@@ -243,8 +269,7 @@ p_nmos = [
     nmos("0.5u", "0.5u", "bp_cm", "p2", "vbcm"),
     nmos("0.5u", "2u", "tp", "p1", "outp"),
     nmos("0.5u", "0.5u", "bp_cm", "p1", "cmfb_cmc"),
-    nmos("8u", "2u", "foldp", "ib", "vss", fingers=2),
-    nmos("8u", "2u", "foldp", "cmc", "vss", fingers=2),
+    sinks,
     nmos("4u", "1u", "ota_outp", "bnc", "foldp"),
 ]
 p_pmos = [
@@ -253,7 +278,7 @@ p_pmos = [
     pmos("0.5u", "2u", "tp", "p2b", "vcm"),
     pmos("0.5u", "2u", "tp", "p1b", "outp"),
     pmos("10u", "1u", "ota_outp", "bpc", "topp", fingers=2),
-    pmos("8u", "2u", "topp", "bp", "vdd", fingers=4),
+    tops,
 ]
 
 # Input pair in its own well, common centroid A B B A with dummies
@@ -326,13 +351,47 @@ groups = [
 ]
 
 
+def guard_ring(x0, y0, x1, y1, net, well, corners):
+    """A tie ring around the box: p+ in the substrate, or n+ in a well that fills it. net rises from the top corners named."""
+    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+    for side in sides:
+        box(ACTIV, *side)
+        box(M1, *side)
+
+    # Implant or well
+    if well:
+        box(NWELL, outer[0] - WELL_EDGE, outer[1] - WELL_EDGE, outer[2] + WELL_EDGE, outer[3] + WELL_EDGE)
+    else:
+        for side in sides:
+            box(PSD, side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
+
+    # Contact the sides about every micron, leaving the corners free for the via
+    half = RING_WIDTH / 2
+    for y in (y0 - half, y1 + half):
+        count = int((x1 - x0) / 1.0)
+        for index in range(count + 1):
+            via(CONT, x0 + 0.3 + index * (x1 - x0 - 0.6) / max(count, 1), y, 0.16)
+    for x in (x0 - half, x1 + half):
+        count = int((y1 - y0) / 1.0)
+        for index in range(count + 1):
+            via(CONT, x, y0 + 0.3 + index * (y1 - y0 - 0.6) / max(count, 1), 0.16)
+
+    # Rise to the net's track
+    for x in {"left": [x0 - half], "right": [x1 + half], "both": [x0 - half, x1 + half], None: []}[corners]:
+        via(V1, x, y1 + half, 0.19)
+        risers.append((net, snap(x), y1 + half - 0.145))
+    return outer
+
+
 def draw_row():
-    """Place the groups left to right: the row's height and the centre of the input pair."""
-    x, height, centre = 0.0, 0.0, None
-    for index, (items, well, mirrored) in enumerate(groups):
-        if index:
-            x += WELL_GAP
+    """Place the groups left to right, each in its own tie ring: the row's top and the centre of the input pair."""
+    x, centre, placed = 0.0, None, []
+    for items, well, mirrored in groups:
+        x += RING_SIDE + RING_WIDTH + WELL_EDGE
         start = x
+        first_polygon, first_reference = len(top.polygons), len(top.references)
         for number, item in enumerate(items):
             if number:
                 x += SAME_GAP
@@ -340,12 +399,36 @@ def draw_row():
             item.draw(x, mirrored)
             x += item.width
             x += item.left_margin() if mirrored else 0.0
-            height = max(height, item.height + 0.5)
-        if well:
-            box(NWELL, start - 0.7, -0.6, x + 0.7, max(item.height for item in items) + 1.5)
+
+        # Check the group's shapes against its ring
+        drawn = top.polygons[first_polygon:] + top.references[first_reference:]
+        bounds = [shape.bounding_box() for shape in drawn]
+        low = min(corner[0][0] for corner in bounds)
+        high = max(corner[1][0] for corner in bounds)
+        if low < start - OVERHANG or high > x + OVERHANG:
+            sys.exit(f"layout: a group at x = {start:.2f} reaches past its ring")
+        well_top = max(item.height for item in items) + 1.5
+        placed.append((start, x, well, mirrored, min(c[0][1] for c in bounds), max(c[1][1] for c in bounds), well_top))
         if items is pair:
             centre = (start + x) / 2
-    return height, centre
+        x += RING_SIDE + RING_WIDTH + WELL_EDGE + GROUP_GAP
+
+    # Draw the rings, all of one height
+    # The input pair keeps its own small well inside a substrate ring. A tail ring would widen the well under
+    # the A gate bar (nn), which is longer than the B bar (np), and that imbalance raised cds_residual_ratio
+    # of the extracted settle bench from 0.14 to 0.24 at tt.
+    bottom = min(group[4] for group in placed) - RING_GAP
+    ceiling = max(group[5] for group in placed) + RING_GAP
+    for start, end, well, mirrored, _, _, well_top in placed:
+        if well == "tail":
+            if well_top + 0.24 > ceiling:
+                sys.exit("layout: the input pair's well reaches its ring")
+            box(NWELL, start - 0.7, -0.6, end + 0.7, well_top)
+            guard_ring(start - RING_SIDE, bottom, end + RING_SIDE, ceiling, "vss", False, "both")
+        else:
+            corners = "right" if mirrored else "left"
+            guard_ring(start - RING_SIDE, bottom, end + RING_SIDE, ceiling, well or "vss", well is not None, corners)
+    return ceiling + RING_WIDTH + WELL_EDGE, centre
 
 
 row_top, centre_x = draw_row()
@@ -531,6 +614,26 @@ def draw_tracks(spans, where, count):
     return levels
 
 
+def array_ring(first_polygon, first_reference, found):
+    """A substrate ring around the array and the CMFB capacitors, joined to the vss trunk of each half."""
+    drawn = top.polygons[first_polygon:] + top.references[first_reference:]
+    bounds = [shape.bounding_box() for shape in drawn]
+    x0 = min(corner[0][0] for corner in bounds) - RING_GAP
+    y0 = min(corner[0][1] for corner in bounds) - RING_GAP
+    x1 = max(corner[1][0] for corner in bounds) + RING_GAP
+    y1 = max(corner[1][1] for corner in bounds) + RING_GAP
+    guard_ring(x0, y0, x1, y1, None, False, None)
+
+    # Run Metal1 from the ring under each vss trunk and stack up to it
+    trunk, level = next((x, y) for net, x, y in found if net == "vss")
+    level += 0.6
+    for x, edge in ((trunk, x0), (2 * centre_x - trunk, x1)):
+        box(M1, edge, level - 0.15, x + (0.3 if edge < x else -0.3), level + 0.15)
+        via(V1, x, level, 0.19)
+        box(M2, x - 0.15, level - 0.3, x + 0.15, level + 0.3)
+        via(V2, x, level, 0.19)
+
+
 def array_drops(array_x, array_y):
     p_side.clear()
     trunk_bottom = array_y - 2.5
@@ -553,10 +656,12 @@ risers.clear()
 
 # Draw it all for real
 draw_row()
+first_polygon, first_reference = len(top.polygons), len(top.references)
 found = array_drops(array_x, array_y)
 for layer, x0, y0, x1, y1 in p_side:
     box(layer, x0, y0, x1, y1)
     box(layer, 2 * centre_x - x0, y0, 2 * centre_x - x1, y1)
+array_ring(first_polygon, first_reference, found)
 drops += found + [(mirror_name(net), 2 * centre_x - x, y) for net, x, y in found]
 spans, where, count = pack(risers + drops)
 levels = draw_tracks(spans, where, count)
