@@ -8,14 +8,15 @@ by `$PYTHON_EXE layout/picture.py`, which needs KLayout's Python module.
 
 ## Floor plan
 
-Every transistor, tap and the two kit inverters stand in one row. Each terminal rises on Metal2 to
-a Metal3 track of its net in the channel above the row, so no two wires of one layer cross. Above
-the channel, the 28 MIM units of Cs1, Cf1, Ccds and Ch (18.26 um square) and 4 inner dummies form
-a core of 8 by 4, inside a ring of 28 dummy units tied to vss. The p half holds columns 1 to 4 and
-the n half is its mirror image, so X (sump, sumn) and N (np, nn) are mirror images in the array,
-in its trunks and in the channel. Within a half every capacitor has its centroid at the centre of
-the half. The CMFB capacitors sit beside the array. The input pair is common centroid (A B B A)
-with a dummy at each end, in its own well tied to tail.
+Every transistor, tap and the two kit inverters stand in one row, in groups that each have a tie
+ring. Each terminal rises on Metal2 to a Metal3 track of its net in the channel above the row, so no
+two wires of one layer cross. Above the channel, the 28 MIM units of Cs1, Cf1, Ccds and Ch (18.26 um
+square) and 4 inner dummies form a core of 8 by 4, inside a ring of 28 dummy units tied to vss. The
+p half holds columns 1 to 4 and the n half is its mirror image, so X (sump, sumn) and N (np, nn) are
+mirror images in the array, in its trunks and in the channel. Within a half every capacitor has its
+centroid at the centre of the half. The CMFB capacitors (Cc and Cs, 100 fF each) sit beside the
+array. The input pair is common centroid (A B B A) with a dummy at each end, in its own well tied to
+tail.
 
 You can read the pins in the table below. The OTA outputs and cmc have pins of their own, so the
 ota1 bench can break the loops there, and the level above straps them to the network's pins.
@@ -37,6 +38,27 @@ On the schematic at tt, after the move, ota1 and ota2 print their row figures un
 last digit, and startup and startup_dip are met as before. settle gives 0.873 us against 0.866 us
 before. Its circuit is the same (ngspice's expanded listing puts every moved load on the node it
 had), and the change follows the order in which the nodes are made.
+
+## Guard rings and mirrors
+
+Each ring is 0.3 um of Activ under Metal1 with a contact about every micron. It keeps 1.0 um from
+the shapes inside it, because the ntap1 cells draw nBuLay and NBL.e applies. The NMOS groups and the
+two inverters sit in p+ rings on vss, and the PMOS groups in n+ rings on vdd whose NWell fills the
+ring and overhangs it by 0.3 um. The outer edges of neighbouring rings are 1.8 um apart (NW.b1).
+Every ring of the row rises on Metal2 from a top corner to its net's track. The input pair keeps its
+own well, tied to tail at its ends as before, inside a p+ ring on vss. A tail ring around the pair
+was tried first, but it widens the well under the A gate bar (nn), which is longer than the B bar
+(np), and that imbalance raised cds_residual_ratio at tt from 0.14 to 0.24. The capacitor array and
+the CMFB capacitors stand in one p+ ring, which reaches the vss trunk of each half on Metal1 through
+a Via1 and Via2 stack. The ties every 12 um stay inside the rings.
+
+The folding sinks and the top sources are interdigitated across the halves. The fixed sinks xmsfp
+and xmsfn are one eight-finger device in the p half with drains foldp, foldn, foldn, foldp, and the
+common-mode sinks xmscp and xmscn are its mirror image in the n half. The top sources xmtopp and
+xmtopn are two four-finger devices, one each side of the input pair, with drains topp, topn and
+topn, topp. Both mirrors are then common centroid. The schematic is unchanged, because LVS merges
+the 2 um fingers into the schematic's devices by total width (the sinks' fingers are 4 um in the
+schematic). The fold and top nets now reach both halves and take a track each.
 
 ## Failures met
 
@@ -106,11 +128,10 @@ current or a faster OTA before this is closed (`signoff sim signoff/integrator1.
 | slow_hot | 0.7 | 1.482 | 0.118 |
 | slow_hot | 1.3 | 0.954 | 0.127 |
 
-The array has no guard ring, and the transistor row has ties every 12 um but no ring. The mirrors
-are not interdigitated. In the settle_integrator1 bench vcmi is one level at every corner, where the
-bias block's level is PTAT.
+In the settle_integrator1 bench vcmi is one level at every corner, where the bias block's level is
+PTAT.
 
-## Guard rings and interdigitated mirrors, taken out again
+## Guard rings and interdigitated mirrors: the first time, taken out again
 
 A second cut (branch guard-rings, commit 9c1c05d) drew a p+ ring on vss around each NMOS group, the
 input pair and the capacitor array, an n+ ring on vdd around each PMOS group, and the folding sinks and
@@ -122,3 +143,13 @@ against 1595 fF and a cell of 354.7 x 207.8 um. Its CI run (`bash .ci/run` on a 
 8 dc runs and 4 of the 8 mismatch runs stopped, and the planted model fault no longer failed the sndr
 row. The layout was taken out again until the stops of the long runs are solved, since every change of
 the extracted netlist moves them.
+
+## Guard rings and interdigitated mirrors drawn again
+
+With the long runs' step grid, the store's gates and the CMFB's Cs = Cc (doc/notes, step control of the long
+runs, gates of the decision store, common mode of the loop's start-up), the rings and the interdigitated
+mirrors of 9c1c05d are drawn again, on the layout with the CMFB's Cs of 100 fF. `signoff run
+signoff/integrator1.toml` on that layout, 2026-12-25, before the settle deck's start from zero, ended SIGNOFF
+PASS: DRC with no violation, LVS with 85 devices and 24 ports matched, 1720 fF of wiring (1595 fF without the
+rings), a cell of 357.1 x 207.8 um (74,205 um2), the settle row at 0.835 to 1.149 us (slow_hot the longest),
+and the layout fault caught by LVS.
