@@ -153,3 +153,19 @@ signoff/integrator1.toml` on that layout, 2026-12-25, before the settle deck's s
 PASS: DRC with no violation, LVS with 85 devices and 24 ports matched, 1720 fF of wiring (1595 fF without the
 rings), a cell of 357.1 x 207.8 um (74,205 um2), the settle row at 0.835 to 1.149 us (slow_hot the longest),
 and the layout fault caught by LVS.
+
+The CI run of that source (`bash .ci/run` on a clean clone of commit b78e467, branch layout-matching,
+2026-12-25, nproc 8, "AMD EPYC", 14,140 s of CPU in 34.9 minutes) ended SIGNOFF PASS for
+signoff/integrator1.toml (settle 0.839 to 1.150 us, slow_hot the longest, with the settle deck now started
+from zero; 1720 fF of wiring) and SIGNOFF FAIL for signoff/suwara.toml: 17 of the 18 long runs went through
+288 cycles with no wrong decision (dc 0.00041 FS at worst, tt +0.25 FS; agreement 0.26 to 9.48 %, fast_hot
+-0.25 FS the highest; power 17.76 uW; dc_start 0.00040 FS), but the mismatch sample 2 at +0.25 FS stopped with
+'timestep too small' at 1060.56 us, in cycle 271, 18.5 ns after clk's fall as pc fell and p2 rose, so
+dc_mismatch and decisions_mismatch had no figure there. The same deck under nanwatch stopped at the same
+time; its fatal iterate put the StrongARM's outputs and their kit-cell inverters at 4,914 and 7,703 V, the SR
+latch at up to 7,505 V and the reference selects' p2b input at 462 V. It is the edge where the two other stops
+of this session came (doc/notes, reset of the StrongARM): one Newton iterate that diverges as pc falls and p2
+rises. The planted model fault's SNDR on this layout is 80.23 dB at tt, 77.87 dB at slow_cold, 79.87 dB at
+slow_hot and 79.27 dB at fast_hot (the unfaulted model 79.27, 79.74, 78.59 and 78.27 dB), so it stays a
+listed miss: the fault moves the model's offset, which the SNDR leaves out (doc/notes, the model's offset and
+SNDR), and no figure of the SNDR. The layout stays on branch layout-matching until that edge is made robust.
