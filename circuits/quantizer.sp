@@ -94,9 +94,11 @@ XMrxn xn pc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * latch output inverters
 * Inverters give both latch outputs the same load in either state of v. Loaded straight by the
 * SR gates, whose input capacitance follows the stored v, the latch favoured one decision by
-* several mV.
-Xbp set outp vdd vss sg13g2_inv_1
-Xbn reset outn vdd vss sg13g2_inv_1
+* several mV. They are gates of 0.5 um channels, as the store's: as kit cells they switched in tens of
+* picoseconds as pc fell and p2 rose, and there one Newton iterate threw them and the latch to kilovolts
+* and long runs stopped (doc/notes, reset of the StrongARM).
+Xbp set outp vdd vss long_inverter
+Xbn reset outn vdd vss long_inverter
 
 * decision store
 * outp falls when sump is above sumn, which sets v.
