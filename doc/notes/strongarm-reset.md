@@ -49,3 +49,35 @@ stays open in signoff/pending (long-run-reference). Both stops are one Newton it
 edges of pc and p2, whose drivers are kit cells of 0.13 um channels (the pc NOR3, the p2 and p2b inverters)
 that switch the switches' gates and the StrongARM's tail and resets: drivers of those edges that a step of
 0.1 to 0.4 ns can follow are the next step, judged by all 18 long runs and the tighter check.
+
+## The StrongARM's output inverters of 0.5 um channels (branch layout-matching)
+A third stop came at the same edge in the CI run of the redrawn layout (commit b78e467: tt +0.25 FS, sample 2,
+at 1060.56 us, 18.5 ns after clk's fall, its fatal iterate with the StrongARM's outputs and their kit-cell
+inverters at 4,914 and 7,703 V; doc/notes, first cut of the drawn first integrator). Three changes of the
+quantizer were tried by hand on copies of two stopping decks, each under nanwatch: the reltol 1e-4 deck of
+fast_hot +0.25 FS on commit a47c698 (which stopped at 80.10 us; 24 cycles run) and the CI deck of that sample on
+the redrawn layout (which stopped at 1060.56 us; 274 cycles run), all else as in those runs:
+
+| Change | fast_hot, reltol 1e-4: result, wild iterates | sample 2 on the redrawn layout: result, wild iterates |
+|---|---|---|
+| none | stop at 80.10 us | stop at 1060.56 us |
+| 5 fF on the StrongARM's outputs, 1 fF before | through 24 cycles, 17 | through 274 cycles, 1,753 |
+| the output inverters as long_inverter (0.5 um channels) | through 24 cycles, 0 | through 274 cycles, 1,346 |
+| both | through 24 cycles, 13 | through 274 cycles, 1,387 |
+
+The output inverters of 0.5 um channels were taken (commit 47d4054 on branch layout-matching). The quantizer
+bench at each corner with them (`signoff sim signoff/suwara.toml quantizer --corner tt,slow_cold,slow_hot,fast_hot
+--samples 0`, on the schematic) meets every quantizer row, but the latch decides later, since its outputs now
+carry the larger gates:
+
+| Corner | pc high (ns) | latest decision after pc rises (ns) | margin (ns) | pc's fall to p2e's rise (ns) | valid before p2 (ns) | cases held through pc's fall | latch offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.39 | 4.63 | 5.76 | -3.30 | 5.56 | 14 of 14 | -0.019 |
+| slow_cold | 11.65 | 4.80 | 6.85 | -3.45 | 6.49 | 14 of 14 | -0.010 |
+| slow_hot | 15.46 | 4.45 | 11.01 | -4.85 | 10.67 | 14 of 14 | -0.003 |
+| fast_hot | 10.29 | 5.54 | 4.75 | -3.37 | 4.63 | 14 of 14 | -0.014 |
+
+The decisions come 0.9 to 1.7 ns later than with the kit-cell inverters, so the step grid's decision windows,
+measured on the old edges (benches/step_grid.py), no longer reach the latest of them at fast_hot (pc rises at
+8.0 ns and the 1 mV cases decide 5.5 ns later, past the window's end at 12 ns). The windows must be measured
+again on these edges before the change can land, with all 18 long runs, the tighter check and the reference.
