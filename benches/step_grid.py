@@ -10,14 +10,20 @@ writes it into each long run's deck for the run's corner (insert), where the dec
 Its windows are measured from the fall of the bench's clock, which falls at tclk/2 in every cycle of the
 long runs' decks, and hold the edges where the long runs' store flipped or their Newton iterates went
 wild: pc's rise and the StrongARM's decision, which the SR latch takes, and pc's fall with p2e's and p2's
-rise. The edges, over cycles 8 to 287 of the CI run of 002d8b9 (ns after clk falls, earliest to latest,
-all runs at the corner, mismatch samples and dc_start at tt included):
+rise. The edges, over cycles 8 to 287 of the CI run of fbb7e3e (ns after clk falls, earliest to latest,
+all runs at the corner, mismatch samples and dc_start at tt included; decisions as median / 99.9 % /
+latest):
 
-    corner      pc rises      latch decides   pc falls, p2 rises
-    tt          7.98-8.45     8.5-15.4        17.9-18.7
-    fast_hot    7.68-8.17     8.3-11.3        17.7-18.3
-    slow_cold   9.09-9.73     11.1-13.9       20.5-21.0
-    slow_hot    11.41-11.47   12.5-18.8       26.2-27.4"""
+    corner      pc rises      latch decides          pc falls      p2 rises
+    tt          8.27-8.39     10.31 / 11.77 / 12.28  18.39-18.66   18.25-18.53
+    fast_hot    8.03          10.11 / 11.58 / 11.60  18.18-18.26   18.09-18.17
+    slow_cold   9.45-9.50     12.39 / 15.92 / 16.50  20.73-20.85   20.53-20.66
+    slow_hot    12.03-12.04   14.45 / 16.16 / 16.40  27.18-27.22   26.98-27.03
+
+The StrongARM's output inverters of 0.5 um channels load its outputs more than the kit cells did, and
+the quantizer bench's latest decision after pc's rise came 1.2 ns later at tt, 1.7 at fast_hot, 1.0 at
+slow_cold and 0.9 at slow_hot (doc/notes, reset of the StrongARM): the decision windows reach that much
+further at tt, fast_hot and slow_cold, and slow_hot's window already held it."""
 
 import sys
 
@@ -28,9 +34,9 @@ SPACING = 1e-9
 # Windows after clk falls (s), from the first breakpoint to the last, with about half a nanosecond of
 # margin before each window's first edge and after its last edge that needs it
 WINDOWS = {
-    "tt": [(7.5e-9, 12.5e-9), (17.5e-9, 19.5e-9)],
-    "fast_hot": [(7e-9, 12e-9), (17e-9, 19e-9)],
-    "slow_cold": [(8.5e-9, 14.5e-9), (20e-9, 22e-9)],
+    "tt": [(7.5e-9, 14.5e-9), (17.5e-9, 19.5e-9)],
+    "fast_hot": [(7e-9, 14e-9), (17e-9, 19e-9)],
+    "slow_cold": [(8.5e-9, 15.5e-9), (20e-9, 22e-9)],
     "slow_hot": [(11e-9, 19e-9), (25.5e-9, 28.5e-9)],
 }
 MARK = "* step grid:"
