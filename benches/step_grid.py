@@ -20,10 +20,11 @@ latest):
     slow_cold   9.45-9.50     12.39 / 15.92 / 16.50  20.73-20.85   20.53-20.66
     slow_hot    12.03-12.04   14.45 / 16.16 / 16.40  27.18-27.22   26.98-27.03
 
-The StrongARM's output inverters of 0.5 um channels load its outputs more than the kit cells did, and
-the quantizer bench's latest decision after pc's rise came 1.2 ns later at tt, 1.7 at fast_hot, 1.0 at
-slow_cold and 0.9 at slow_hot (doc/notes, reset of the StrongARM): the decision windows reach that much
-further at tt, fast_hot and slow_cold, and slow_hot's window already held it."""
+The StrongARM's output inverters of 0.5 um channels at minimum widths load its outputs a little more
+than the kit cells did, and the quantizer bench's latest decision after pc's rise came 0.5 ns later at
+tt, 0.7 at fast_hot, 0.2 at slow_cold and 0.4 at slow_hot (doc/notes, reset of the StrongARM): the
+decision windows at tt and fast_hot reach 1 ns further, and those of slow_cold and slow_hot already held
+the shift in their margins."""
 
 import sys
 
@@ -34,9 +35,9 @@ SPACING = 1e-9
 # Windows after clk falls (s), from the first breakpoint to the last, with about half a nanosecond of
 # margin before each window's first edge and after its last edge that needs it
 WINDOWS = {
-    "tt": [(7.5e-9, 14.5e-9), (17.5e-9, 19.5e-9)],
-    "fast_hot": [(7e-9, 14e-9), (17e-9, 19e-9)],
-    "slow_cold": [(8.5e-9, 15.5e-9), (20e-9, 22e-9)],
+    "tt": [(7.5e-9, 13.5e-9), (17.5e-9, 19.5e-9)],
+    "fast_hot": [(7e-9, 13e-9), (17e-9, 19e-9)],
+    "slow_cold": [(8.5e-9, 14.5e-9), (20e-9, 22e-9)],
     "slow_hot": [(11e-9, 19e-9), (25.5e-9, 28.5e-9)],
 }
 MARK = "* step grid:"

@@ -96,9 +96,11 @@ XMrxn xn pc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * SR gates, whose input capacitance follows the stored v, the latch favoured one decision by
 * several mV. They are gates of 0.5 um channels, as the store's: as kit cells they switched in tens of
 * picoseconds as pc fell and p2 rose, and there one Newton iterate threw them and the latch to kilovolts
-* and long runs stopped (doc/notes, reset of the StrongARM).
-Xbp set outp vdd vss long_inverter
-Xbn reset outn vdd vss long_inverter
+* and long runs stopped. At the widths of dout's driver their gates slowed the latch's decision by up
+* to 1.7 ns, and at start-up, with the latch input's common mode near 0.24 V, one decision came as pc
+* fell and the store did not take it (doc/notes, reset of the StrongARM).
+Xbp set outp vdd vss light_inverter
+Xbn reset outn vdd vss light_inverter
 
 * decision store
 * outp falls when sump is above sumn, which sets v.
@@ -140,6 +142,12 @@ XMnb y b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMpa mid a vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1
 XMpb y b mid vdd sg13_lv_pmos w=1.8u l=0.5u ng=1
 .ends long_nor2
+
+* latch output inverter, minimum widths: 0.3 um^2 of gate against 0.24 um^2 for the kit's inv_1
+.subckt light_inverter y a vdd vss
+XMn y a vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMp y a vdd vdd sg13_lv_pmos w=0.45u l=0.5u ng=1
+.ends light_inverter
 
 * dout's driver, the same channels: the sizes of the clock generator's mid_inverter, defined again here
 * so that the quantizer's file stands alone as one block

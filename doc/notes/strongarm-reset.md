@@ -65,7 +65,7 @@ the redrawn layout (which stopped at 1060.56 us; 274 cycles run), all else as in
 | the output inverters as long_inverter (0.5 um channels) | through 24 cycles, 0 | through 274 cycles, 1,346 |
 | both | through 24 cycles, 13 | through 274 cycles, 1,387 |
 
-The output inverters of 0.5 um channels were taken (commit 47d4054 on branch layout-matching). The quantizer
+The output inverters of 0.5 um channels were taken (commit 3d59c6e on branch layout-matching). The quantizer
 bench at each corner with them (`signoff sim signoff/suwara.toml quantizer --corner tt,slow_cold,slow_hot,fast_hot
 --samples 0`, on the schematic) meets every quantizer row, but the latch decides later, since its outputs now
 carry the larger gates:
@@ -81,3 +81,32 @@ The decisions come 0.9 to 1.7 ns later than with the kit-cell inverters, so the 
 measured on the old edges (benches/step_grid.py), no longer reach the latest of them at fast_hot (pc rises at
 8.0 ns and the 1 mV cases decide 5.5 ns later, past the window's end at 12 ns). The windows must be measured
 again on these edges before the change can land, with all 18 long runs, the tighter check and the reference.
+
+## The output inverters at minimum widths (branch layout-matching)
+In the CI run of commit 1520073 (the inverters above, with the decision windows 1 to 2 ns longer) all 18 long
+runs went through, but slow_hot +0.25 FS made one wrong decision in start cycle 1. The latch input's common
+mode there was 0.21 V, so the StrongARM decided 14 ns after pc rose, 0.9 ns before pc fell, and the store,
+pulled part of the way, fell back. In the CI run of 788a92a (kit-cell inverters) the same cycle sat at 0.17 V
+and the latch never decided, which the start cycles allow. The same run also missed agreement at fast_hot
+-0.25 FS (10.36 %, against 9.39 % in the CI run of 788a92a).
+
+The inverters were given minimum widths at the same 0.5 um channels (NMOS 0.15 um, PMOS 0.45 um), so that
+their gates load the latch with 0.3 um^2 against 0.6 um^2 before and 0.24 um^2 for the kit cell. Copies of
+the 18 long runs of that CI run, cut to their first 12 cycles with only this change, made no wrong decision,
+and the start cycle of slow_hot +0.25 FS decided 2.5 ns before pc fell. The two stopping decks of the table
+above went through again: the fast_hot reltol 1e-4 deck through its 24 cycles with no wild iterate, and the
+sample 2 deck through its 274 cycles with 1,932 wild iterates and no wrong decision. The quantizer bench at
+each corner (`signoff sim signoff/suwara.toml quantizer --corner tt,slow_cold,slow_hot,fast_hot --samples 0`,
+on the schematic) met every quantizer row:
+
+| Corner | pc high (ns) | latest decision after pc rises (ns) | margin (ns) | pc's fall to p2e's rise (ns) | valid before p2 (ns) | cases held through pc's fall | latch offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.39 | 3.92 | 6.47 | -3.30 | 6.27 | 14 of 14 | -0.019 |
+| slow_cold | 11.65 | 4.03 | 7.62 | -3.45 | 7.26 | 14 of 14 | -0.010 |
+| slow_hot | 15.46 | 3.92 | 11.54 | -4.85 | 11.20 | 14 of 14 | -0.003 |
+| fast_hot | 10.29 | 4.55 | 5.74 | -3.37 | 5.62 | 14 of 14 | -0.014 |
+
+The decisions now come 0.2 to 0.7 ns after those with the kit cells, and the step grid's decision windows at
+tt and fast_hot reach 1 ns further than before (benches/step_grid.py). A start cycle whose common mode sits
+where the latch decides just as pc falls is still possible in principle, and the start cycles' hold test in
+the dc bench is where it would show.
