@@ -244,8 +244,8 @@ Review of the second landing and of the first long-run options
 
 The second landing was read again as a design review, with its dc runs repeated on copies of their run folders, and
 so was a change of the long runs' options (chgtol 1e-16) that did not land. The rows below are the findings that the
-dc bench covers. S4, S7, S10 to S12 and s2 were worked with the step control of the long runs, and s1 and s3 with
-the layout's matching; S2 stands open.
+dc bench covers. S4, S7, S10 to S12 and s2 were worked with the step control of the long runs, and S2, s1 and s3
+with the layout's matching.
 
 .. list-table::
    :header-rows: 1
@@ -366,21 +366,23 @@ the layout's matching; S2 stands open.
        the settle row, but moved the long runs' stops (4 of 8 dc and 4 of 8 mismatch runs), so it was taken out
        again, and the model fault was missed on its netlist.
      - serious
-     - Open. The long runs now hold the step small over the latch's clock, with the store's gates and the CMFB's
-       Cs = Cc (S7). The rings and the interdigitated mirrors, drawn again on branch layout-matching, pass DRC,
-       LVS and the settle row, and in their CI run (commit b78e467) 17 of the 18 long runs went through with no
-       wrong decision; the mismatch sample 2 at +0.25 FS stopped as pc fell and p2 rose, where two other stops of
-       the same day came (doc/notes, reset of the StrongARM). The model fault's SNDR on that layout is 77.87 to
-       80.23 dB over the corners, above the sndr row's 74 dB: it stays a listed miss, since it moves the model's
-       offset, which the SNDR leaves out (doc/notes, the model's offset and SNDR).
-     - layout-matching and long-run-reference in signoff/pending.
+     - The long runs hold the step small over the latch's clock, with the store's gates and the CMFB's Cs = Cc
+       (S7). The rings and the interdigitated mirrors are drawn again. On them one long run stopped as pc fell and
+       p2 rose, one Newton iterate throwing the StrongARM's outputs and their kit-cell inverters to kilovolts, so
+       those inverters are gates of 0.5 um channels at minimum widths (wider ones slowed the latch so that it
+       decided as pc fell in a start cycle). The model fault of the OTA's cascode bias moves the model's offset,
+       which the SNDR leaves out, and its SNDR on the redrawn layout is 77.87 to 80.23 dB over the corners: it
+       stays a listed miss, and a second model fault, Cs2 of two units, moves the SNDR itself.
+     - integrator1's DRC, LVS and settle rows, all 18 long runs with the rows dc, dc_mismatch, decisions,
+       decisions_mismatch, decisions_start and agreement, and the fault int2_cs2_doubled on the sndr row, met and
+       caught in the CI run of 76365fb; the listed miss in signoff/pending.
    * - s1
      - Machine paths stood in committed files: the datasheet plots' footers named an absolute run folder, and the
        note on the first cut of the drawn first integrator named three.
      - minor
      - The plots' footers name the run by its command and commit and the folder from the signoff run's spec
        folder down (tools/datasheet_plots.py), and the layout scripts take the kit from PDK_ROOT alone, with no
-       default folder. The plots themselves are redrawn from the CI run that lands the layout.
+       default folder. The plots are redrawn from the CI run that lands the layout (76365fb).
      - unit test of the plots' footnote name.
    * - s3
      - The settle bench's operating point converged only by ngspice's fallback to a transient, which can leave a

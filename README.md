@@ -21,57 +21,58 @@ input. With delaying integrators and b1 = 1/4, b2 = 1, the adder weights u : x1 
 
 ## Results
 
-The first integrator is drawn (layout/integrator1.py) and simulated from its extracted netlist in every bench that
-holds it. Every other leaf is its schematic (transistor level with estimated wire loads). The SNDR rows come from the
-behavioural model (model/), whose parameters are block simulations at the same corner and whose noise is an estimate
-from .noise. doc/datasheet.md gives every row at every corner, with the schematic and the extracted figure side by side, but its
-tables and plots are still those of the CI run of ed5096f (datasheet in signoff/pending).
+The first integrator is drawn (layout/integrator1.py), with guard rings and interdigitated mirrors, and simulated from
+its extracted netlist in every bench that holds it. Every other leaf is its schematic (transistor level with estimated
+wire loads). The SNDR rows come from the behavioural model (model/), whose parameters are block simulations at the same
+corner and whose noise is an estimate from .noise. doc/datasheet.md gives every row at every corner, with the schematic
+and the extracted figure side by side, from the same runs as this table.
 
-The extracted figures are from `bash .ci/run` on a clean clone of commit 788a92a beside the locked limits, 2026-12-25,
-which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: every row met, the model fault a listed miss in
-signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS). The schematic figures are from `signoff sim` with
-integrator1 from its schematic, 2026-12-24, of the source before the dc command bench, the step grid of the long runs,
-the store's gates of 0.5 um channels and the CMFB's Cs = Cc; the model rows have no schematic figure of the present model. Each is the
-worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row says otherwise.
+The extracted figures are from `bash .ci/run` on a clean clone of commit 76365fb beside the locked limits, 2026-12-25,
+which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: every row met, one model fault a listed miss in
+signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS). The schematic figures are from `signoff sim` of the same
+source with integrator1 from its schematic, 2026-12-25 (the settle, ota1 and model benches; the long runs were not run
+on the schematic). Each is the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row
+says otherwise.
 
 | Row | Limit | First integrator on its schematic | First integrator extracted | Status |
 |---|---|---|---|---|
-| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00015 FS | met |
-| dc, bitstream mean error | at most 0.03 FS | 0.0079 FS, three runs stop | 0.00030 FS (slow_cold), all eight runs through 288 cycles | met |
-| dc_mismatch | at most 0.03 FS | | 0.00019 FS, all eight samples through | met |
+| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00041 FS | met |
+| dc, bitstream mean error | at most 0.03 FS | | 0.00041 FS (tt), all eight runs through 288 cycles | met |
+| dc_mismatch | at most 0.03 FS | | 0.00035 FS, all eight samples through | met |
 | decisions, decisions_start (project rows) | 0 cycles | | 0 in every dc and dc_start run | met |
 | decisions_mismatch (project row) | 0 cycles | | 0 in every mismatch sample | met |
 | power | at most 25 uW | | 17.75 uW (tt) | met |
-| sndr (model) | at least 74 dB | | 78.2 dB (fast_hot) | met |
-| sndr_goal (model, stretch) | at least 77 dB | | 78.2 dB | printed, met |
-| cds_benefit (model, stretch) | at least 10 dB | | -2.2 dB (slow_hot) | printed, missed |
-| agreement | at most 10 % | | 9.4 % (fast_hot -0.25 FS), 0.46 % to 9.4 % over the eight runs | met |
-| ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 42.3 dB (slow_cold) | met |
-| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 88.8 deg (fast_hot) | 89.6 deg, 88.6 deg (fast_hot) | met |
-| settle, with the bias block | at most 1.6 us | 1.22 us (slow_cold) | 1.35 us (slow_cold) | met |
+| sndr (model) | at least 74 dB | 78.0 dB (fast_hot) | 78.3 dB (fast_hot) | met |
+| sndr_goal (model, stretch) | at least 77 dB | 78.0 dB | 78.3 dB | printed, met |
+| cds_benefit (model, stretch) | at least 10 dB | -1.3 dB (tt) | -1.3 dB (slow_cold) | printed, missed |
+| agreement | at most 10 % | | 8.9 % (fast_hot +0.25 FS), 1.8 % to 8.9 % over the eight runs | met |
+| ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 43.1 dB (slow_cold) | met |
+| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 87.7 deg (fast_hot) | 88.9 deg, 87.9 deg (fast_hot) | met |
+| settle, with the bias block | at most 1.6 us | 1.23 us (slow_cold) | 1.36 us (slow_cold) | met |
 | settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.15 us (slow_hot) | met |
-| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.39 %, 0.157 | 0.42 %, 0.158 (settle deck started from zero) | met |
-| dc_start (project row) | at most 0.03 FS | | 0.000099 FS (tt) | met |
+| hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.40 %, 0.145 | 0.41 %, 0.159 | met |
+| dc_start (project row) | at most 0.03 FS | | 0.00042 FS (tt) | met |
 | ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 88.4 deg, 81.8 deg (fast_hot) | met |
 | startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
-| latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.018 mV (tt); 9.04 mV over eight tt samples | met |
-| clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 6.35 ns before p2 (fast_hot), 1000 cycles at every corner | met |
+| latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.019 mV (tt); 9.14 mV over eight tt samples | met |
+| clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 5.62 ns before p2 (fast_hot), 1000 cycles at every corner | met |
 | decimator, decimator_reset | 0 words, 0 samples | | 0 failures, 0 unknown outputs | met |
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns | met |
 | flow_routing | 0 violations | | 0 | met |
 | decimator_power (stretch, no limit) | | | 7.38 uW at typical | printed |
-| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, 85 devices and 24 ports match, 1598 fF of wiring | met |
+| integrator1 DRC, LVS, extraction | zero errors, match | | zero errors, 85 devices and 24 ports match, 1720 fF of wiring | met |
 
 All 18 long runs (eight dc runs, eight mismatch samples and two dc_start runs) go through their 288 cycles with the
 step grid over the latch's clock, and the dc bench finds no wrong decision in them (doc/notes, step control of the
-long runs, gates of the decision store, and common mode of the loop's start-up). Three of the four planted faults are
-caught in the same CI run: the start-up fault fails the startup row, the layout fault fails LVS, and the logic fault (a
-comb register left out of the reset) fails decimator_reset. The model fault (the OTA's PMOS cascode bias diode with its
-width and length swapped) does not fail the sndr row, 77.8 dB at worst (slow_cold), since the SNDR leaves out the DC
-term that caught it before; it is a listed miss in signoff/pending (doc/notes, the model's offset and SNDR). The CI run
-took 14,617 s of CPU in 36.0 minutes on eight cores ("AMD EPYC"; 13,761 s in 34.0 minutes for the same long runs in the
-CI run of 0bb383f), over the 12,000 s budget, which stays open as ci-cpu
-after three attempts (doc/notes, CPU of a CI run). The crossings are recorded in doc/crossings.md.
+long runs, gates of the decision store, common mode of the loop's start-up, and reset of the StrongARM). Four of the
+five planted faults are caught in the same CI run: the start-up fault fails the startup row, the layout fault fails
+LVS, the logic fault (a comb register left out of the reset) fails decimator_reset, and the model fault
+int2_cs2_doubled (Cs2 of two units, as for the textbook loop's second coefficient of 2) fails the sndr row at 54.6 to
+56.3 dB. The model fault of the OTA's PMOS cascode bias diode, its width and length swapped, does not fail the sndr
+row, 77.87 dB at worst (slow_cold), since it moves the model's offset, which the SNDR leaves out; it is a listed miss
+in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 12,570 s of CPU in 30.8 minutes on eight
+cores ("AMD EPYC"), over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The crossings
+are recorded in doc/crossings.md.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 

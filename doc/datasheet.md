@@ -2,9 +2,9 @@
 
 Suwara is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for the readout
 channel of a microwatt sensor hub, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V. It samples at 256 kHz, and
-its behavioural model gives 77 dB or more SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone at every corner. Its
+its behavioural model gives 78 dB or more SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone at every corner. Its
 first integrator is a holding correlated-double-sampling (CDS) integrator, whose OTA draws about 9 uA. The analog part
-draws 17.7 uW at 1.2 V and 27 C. A sinc3 decimator by 128 in SystemVerilog turns
+draws 17.8 uW at 1.2 V and 27 C. A sinc3 decimator by 128 in SystemVerilog turns
 the bitstream into 23-bit words at 2 kHz.
 
 You supply the clock, the reference and the common mode. Full scale is ±0.5 V differential, set by vrefp - vrefn.
@@ -69,99 +69,93 @@ tools/results_table.py from the values and run folders of the runs named below.
 
 | Row | Limit | Netlist | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.03 | extracted | 0.0001777 FS | tt only | tt only | tt only |
-| dc | at most 0.03 | extracted | 0.0001777 FS | no figure | 0.0002728 FS | 0.008573 FS |
-| dc | at most 0.03 | schematic | 0.0001184 FS | no figure | 0.007924 FS | 0.007757 FS |
-| dc_mismatch | at most 0.03 | extracted | 0.007731 FS | samples at tt | samples at tt | samples at tt |
-| dc_mismatch | at most 0.03 | schematic | 0.007892 FS | 0.007515 FS | 8.666e-05 FS | samples at tt |
-| power | at most 25 | extracted | 17.73 uW | tt only | tt only | tt only |
-| ota1_gain | at least 35 | extracted | 48.03 dB | 42.76 dB | 44.5 dB | 47.6 dB |
-| ota1_gain | at least 35 | schematic | 49.9 dB | 51.07 dB | 48 dB | 49.02 dB |
-| ota1_pm | at least 60 | extracted | 89.89 deg | 90.61 deg | 90.57 deg | 89.57 deg |
-| ota1_pm | at least 60 | schematic | 90.08 deg | 90.64 deg | 90.86 deg | 89.64 deg |
-| ota1_cm_pm | at least 45 | extracted | 90.36 deg | 91.38 deg | 91.29 deg | 89.86 deg |
-| ota1_cm_pm | at least 45 | schematic | 89.73 deg | 91.73 deg | 91.57 deg | 88.83 deg |
-| ota2_pm | at least 60 | schematic, no drawn block | 87.49 deg | 88.23 deg | 88.8 deg | 87.13 deg |
-| ota2_cm_pm | at least 45 | schematic, no drawn block | 84.33 deg | 86.98 deg | 86.05 deg | 83.21 deg |
-| settle | at most 1.6 | extracted | 0.945 us | 1.351 us | 1.151 us | 0.7063 us |
-| settle | at most 1.6 | schematic | 0.8306 us | 1.225 us | 1.021 us | 0.5967 us |
+| function_tt | at most 0.03 | extracted | 0.0004078 FS | tt only | tt only | tt only |
+| dc | at most 0.03 | extracted | 0.0004078 FS | 0.000377 FS | 0.0001267 FS | 4.885e-05 FS |
+| dc_mismatch | at most 0.03 | extracted | 0.0003508 FS | samples at tt | samples at tt | samples at tt |
+| power | at most 25 | extracted | 17.75 uW | tt only | tt only | tt only |
+| ota1_gain | at least 35 | extracted | 47.8 dB | 43.1 dB | 44.54 dB | 47.54 dB |
+| ota1_gain | at least 35 | schematic | 49.87 dB | 51.04 dB | 47.96 dB | 49.09 dB |
+| ota1_pm | at least 60 | extracted | 89.29 deg | 90.1 deg | 90.38 deg | 88.86 deg |
+| ota1_pm | at least 60 | schematic | 90.08 deg | 90.64 deg | 91.13 deg | 89.64 deg |
+| ota1_cm_pm | at least 45 | extracted | 88.21 deg | 88.19 deg | 88.61 deg | 87.92 deg |
+| ota1_cm_pm | at least 45 | schematic | 88.8 deg | 90.88 deg | 90.45 deg | 87.7 deg |
+| ota2_pm | at least 60 | schematic, no drawn block | 88.77 deg | 89.82 deg | 90.71 deg | 88.41 deg |
+| ota2_cm_pm | at least 45 | schematic, no drawn block | 83.25 deg | 85.83 deg | 84.52 deg | 81.8 deg |
+| settle | at most 1.6 | extracted | 0.9479 us | 1.364 us | 1.153 us | 0.7072 us |
+| settle | at most 1.6 | schematic | 0.8308 us | 1.234 us | 1.026 us | 0.5947 us |
 | startup | at most 5 | schematic, no drawn block | 0 % | 0 % | 0 % | 0 % |
 | startup_mismatch | at most 5 | schematic, no drawn block | 1.058e-05 % | samples at tt | samples at tt | samples at tt |
-| sndr | at least 74 | extracted | 78.28 dB | 79.27 dB | 77.54 dB | 77.07 dB |
-| sndr | at least 74 | schematic | 78.69 dB | 79.25 dB | 78.93 dB | 77.9 dB |
-| sndr_goal | at least 77 (stretch) | extracted | 78.28 dB | 79.27 dB | 77.54 dB | 77.07 dB |
-| sndr_goal | at least 77 (stretch) | schematic | 78.69 dB | 79.25 dB | 78.93 dB | 77.9 dB |
-| cds_benefit | at least 10 (stretch) | extracted | -1.455 dB | -1.053 dB | -2.95 dB | -2.474 dB |
-| cds_benefit | at least 10 (stretch) | schematic | -1.832 dB | -1.584 dB | -0.6499 dB | -1.558 dB |
-| agreement | at most 10 | extracted | 4.524 % | no figure | 8.786 % | 56.7 % |
+| sndr | at least 74 | extracted | 79.27 dB | 79.74 dB | 78.59 dB | 78.27 dB |
+| sndr | at least 74 | schematic | 79 dB | 79.12 dB | 78.44 dB | 78.03 dB |
+| sndr_goal | at least 77 (stretch) | extracted | 79.27 dB | 79.74 dB | 78.59 dB | 78.27 dB |
+| sndr_goal | at least 77 (stretch) | schematic | 79 dB | 79.12 dB | 78.44 dB | 78.03 dB |
+| cds_benefit | at least 10 (stretch) | extracted | -0.7848 dB | -1.309 dB | -1.225 dB | -1.071 dB |
+| cds_benefit | at least 10 (stretch) | schematic | -1.29 dB | -0.9919 dB | -1.064 dB | -0.747 dB |
+| agreement | at most 10 | extracted | 1.863 % | 3.255 % | 5.023 % | 8.944 % |
 | decimator | at most 0 | schematic, no drawn block | 0 words | tt only | tt only | tt only |
 | decimator_reset | at most 0 | schematic, no drawn block | 0 samples | tt only | tt only | tt only |
 | flow_setup | at least 0 | schematic, no drawn block | 3702 ns | tt only | tt only | tt only |
 | flow_hold | at least 0 | schematic, no drawn block | 0.1261 ns | tt only | tt only | tt only |
 | flow_routing | at most 0 | schematic, no drawn block | 0 violations | tt only | tt only | tt only |
 | decimator_power | printed (stretch) | schematic, no drawn block | 7.383 uW | tt only | tt only | tt only |
-| hold_slope | at most 1 | extracted | 0.3386 % | 0.3008 % | 0.4192 % | 0.3687 % |
-| hold_slope | at most 1 | schematic | 0.3161 % | 0.2788 % | 0.3949 % | 0.3455 % |
-| cds_residual | at most 0.2 | extracted | 0.134 | 0.1607 | 0.1183 | 0.1469 |
-| cds_residual | at most 0.2 | schematic | 0.1092 | 0.1055 | 0.1075 | 0.1569 |
-| dc_start | at most 0.03 | extracted | 0.0001904 FS | tt only | tt only | tt only |
-| clock_gap | at least 5 | schematic, no drawn block | 12.9 ns | 14.31 ns | 19.11 ns | 12.85 ns |
-| clock_early | at least 2 | schematic, no drawn block | 4.172 ns | 4.616 ns | 6.217 ns | 4.175 ns |
-| clock_pc_after_p1 | at least 1 | schematic, no drawn block | 2.887 ns | 3.259 ns | 4.311 ns | 2.818 ns |
-| clock_pc_after_p2 | at least 0 | schematic, no drawn block | 0.2166 ns | 0.3899 ns | 0.3677 ns | 0.1359 ns |
-| clock_current | at most 1 | schematic, no drawn block | 0.6399 uA | tt only | tt only | tt only |
+| hold_slope | at most 1 | extracted | 0.3318 % | 0.2945 % | 0.4105 % | 0.3616 % |
+| hold_slope | at most 1 | schematic | 0.3174 % | 0.2793 % | 0.3957 % | 0.3447 % |
+| cds_residual | at most 0.2 | extracted | 0.1506 | 0.1589 | 0.1378 | 0.1584 |
+| cds_residual | at most 0.2 | schematic | 0.1026 | 0.1035 | 0.09904 | 0.1446 |
+| dc_start | at most 0.03 | extracted | 0.0004193 FS | tt only | tt only | tt only |
+| decisions | at most 0 | extracted | 0 cycles | 0 cycles | 0 cycles | 0 cycles |
+| decisions_mismatch | at most 0 | extracted | 0 cycles | samples at tt | samples at tt | samples at tt |
+| decisions_start | at most 0 | extracted | 0 cycles | tt only | tt only | tt only |
+| clock_gap | at least 5 | schematic, no drawn block | 12.92 ns | 14.33 ns | 19.13 ns | 12.86 ns |
+| clock_early | at least 2 | schematic, no drawn block | 4.171 ns | 4.615 ns | 6.216 ns | 4.175 ns |
+| clock_pc_after_p1 | at least 1 | schematic, no drawn block | 2.874 ns | 3.239 ns | 4.304 ns | 2.81 ns |
+| clock_pc_after_p2 | at least 0 | schematic, no drawn block | 0.2159 ns | 0.3892 ns | 0.3685 ns | 0.136 ns |
+| clock_current | at most 1 | schematic, no drawn block | 0.6411 uA | tt only | tt only | tt only |
 | clock_cycles | at least 1000 | schematic, no drawn block | 1000 cycles | 1000 cycles | 1000 cycles | 1000 cycles |
 | quantizer_decisions | at most 0 | schematic, no drawn block | 0 cases | 0 cases | 0 cases | 0 cases |
-| quantizer_timing | at least 0 | schematic, no drawn block | 6.941 ns | 7.538 ns | 11.66 ns | 6.548 ns |
-| quantizer_current | at most 0.5 | schematic, no drawn block | 0.05052 uA | tt only | tt only | tt only |
+| quantizer_timing | at least 0 | schematic, no drawn block | 6.267 ns | 7.256 ns | 11.2 ns | 5.616 ns |
+| quantizer_current | at most 0.5 | schematic, no drawn block | 0.06209 uA | tt only | tt only | tt only |
+| latch_offset | at least -1 and at most 1 | schematic, no drawn block | -0.01853 mV | -0.01035 mV | -0.003446 mV | -0.01365 mV |
+| latch_offset_spread | at most 10 | schematic, no drawn block | no figure | samples at tt | samples at tt | samples at tt |
 | startup_dip | at most 5 | schematic, no drawn block | 0 % | 0 % | 0 % | 0 % |
 
 The first integrator alone, with bench currents in place of the bias block (signoff/integrator1.toml):
 
 | Row | Limit | Netlist | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| settle | at most 1.6 | integrator1 alone, extracted | 0.9038 us | 1.04 us | 1.147 us | 0.8337 us |
+| settle | at most 1.6 | integrator1 alone, extracted | 0.9103 us | 1.045 us | 1.15 us | 0.8388 us |
 
-integrator1 has zero DRC errors and matches its schematic in LVS (85 devices and 24 ports), with 1595 fF of
-extracted wiring, in the same run.
+latch_offset_spread is 9.14 mV, one sigma over the eight mismatch samples at tt, in the same run (signoff's
+values file holds no line for a sigma row, so the table gives none). integrator1 has zero DRC errors and matches
+its schematic in LVS (85 devices and 24 ports), with 1720 fF of extracted wiring on 74,205 um^2, in the same run.
 
 The extracted lines and the lines of blocks with no drawn layout come from `bash .ci/run` on a clean clone of commit
-ed5096f, 2026-12-24, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml and SIGNOFF PASS for
-signoff/integrator1.toml. The schematic lines come from `signoff sim` of a copy of signoff/suwara.toml without the
-layout key of integrator1, on the same source, 2026-12-24: the settle, ota1 and model benches at the four corners, and
-the runs of the dc bench that ended before that run was stopped to free the machine (this run took its mismatch samples at
-every corner). function_tt, power, dc_start and agreement were not run on the schematic. A line marked extracted holds
-the first integrator from its drawn layout, extracted with its wiring capacitance, while every other block is its
-schematic with junction areas and estimated wire loads. The model rows (sndr, sndr_goal, cds_benefit) come from the
-behavioural model, whose parameters are block simulations at the same corner and whose noise is an estimate from
-.noise. The decimator and flow rows do not depend on a corner and are listed under tt.
+76365fb, 2026-12-25, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml (every row met, one planted
+fault a listed miss) and SIGNOFF PASS for signoff/integrator1.toml. The schematic lines come from `signoff sim` of a
+copy of signoff/suwara.toml without the layout key of integrator1, on the same source, 2026-12-25: the settle, ota1
+and model benches at the four corners. The long runs (dc, dc_mismatch, function_tt, power, dc_start, agreement and
+the decisions rows) were not run on the schematic. A line marked extracted holds the first integrator from its drawn
+layout, extracted with its wiring capacitance, while every other block is its schematic with junction areas and
+estimated wire loads. The model rows (sndr, sndr_goal, cds_benefit) come from the behavioural model, whose parameters
+are block simulations at the same corner and whose noise is an estimate from .noise. The decimator and flow rows do not
+depend on a corner and are listed under tt.
 
-"no figure" marks a corner where every run stopped with ngspice 'timestep too small' before its 288 cycles, and a
-corner where one of the two inputs stopped gives the other's figure. In the extracted run these stopped: dc at
-slow_cold for both inputs and at slow_hot for -0.25 FS, one mismatch sample of dc_mismatch (+0.25 FS, sample 1), and
-the same three dc decks inside the agreement bench. On the schematic, dc stopped at slow_cold for both inputs and at
-fast_hot for +0.25 FS. The agreement row misses at fast_hot because the long runs there make wrong decisions in the
-decision store at the fall of pc, inside one large time step, which the circuit with fine steps does not make and the
-model does not have. These items, the run time of the long runs and the settling budget at 0.7 times the bias current
-were listed with their figures in signoff/pending at that run, and their causes and the attempts made are in doc/notes.
-
-Since that run, a step grid over the latch's clock and a decision store of 0.5 um gates took all 18 long runs
-through: in the CI run of commit 8ae8a04 the rows dc, dc_mismatch, agreement, decisions and decisions_start are met at
-every corner, and decisions_mismatch misses by one start-up cycle. README's results table gives that run's figures;
-the tables and plots of this datasheet are still those of the CI run of ed5096f.
+All 18 long runs go through their 288 cycles with no wrong decision. Every run starts from all nodes at 0 V with the
+supplies ramped in 1 us, and the bias block and the integrators' common mode settle within the first 32 cycles: in
+the first two cycles after power-up the comparator's input common mode can be too low for it to decide, so discard
+the first 32 cycles of the bitstream after power-up (the decimator's first three words already hold them).
 
 ## Signal-to-noise-and-distortion ratio
 
 ![Model output spectrum at the worst corner](plots/model_spectrum.png)
 
-*From the model, with its parameters from the block simulations of the CI run of commit ed5096f; its noise is an
+*From the model, with its parameters from the block simulations of the CI run of commit 76365fb; its noise is an
 estimate from .noise. Drawn by tools/datasheet_plots.py (`make datasheet`).*
 
 The spectrum is the model's, for a -6 dBFS tone at 333 Hz, at the corner with the lowest SNDR. Its in-band floor is set
-by the noise estimate, which the model adds as seeded samples at the input: 18.0 uV RMS in band at tt and 20.8 uV at
-fast_hot, within the 22 uV that the architecture budgets. The estimate sums the noise that Cs1 and Ccds keep in p1 and
-that X hands to Cf1 in p2, each from .noise of the first integrator held in that phase. The ideal loop gives about
-83.5 dB at the same level, so quantization noise lies 4 to 5 dB under the noise estimate.
+by the noise estimate, which the model adds as seeded samples at the input. The estimate sums the noise that Cs1 and
+Ccds keep in p1 and that X hands to Cf1 in p2, each from .noise of the first integrator held in that phase. The ideal
+loop gives about 83.5 dB at the same level, so quantization noise lies 4 to 5 dB under the noise estimate.
 
 ![Model SNDR against input level](plots/model_sndr_level.png)
 
@@ -176,35 +170,37 @@ remove. The stretch row cds_benefit is therefore printed below zero.
 
 ![First OTA gain against output at the four corners](plots/ota1_curve.png)
 
-*From the model bench's walk of the extracted first integrator, CI run of commit ed5096f.*
+*From the model bench's walk of the extracted first integrator, CI run of commit 76365fb.*
 
 The first OTA's incremental gain comes from its DC curve in its own feedback network, which the model bench reads from
 the first integrator walked over its output range, so it reads higher than the ota1 row, which is the small-signal gain
-at 10 Hz in the held phases (42.8 dB at slow_cold). The output swings to about ±220 mV differential for a -6 dBFS
+at 10 Hz in the held phases (43.1 dB at slow_cold). The output swings to about ±220 mV differential for a -6 dBFS
 tone.
 
 ![Settling of the extracted first integrator](plots/settling.png)
 
-*From the settle bench on the extracted first integrator, CI run of commit ed5096f.*
+*From the settle bench on the extracted first integrator, CI run of commit 76365fb.*
 
 The step is 1.9 FS of u - v, larger than the loop takes, on the extracted first integrator with the bias block.
 
 ![Layout of integrator1](integrator1_layout.png)
 
-*Drawn by layout/picture.py from the layout that `make layout` writes at commit ed5096f.*
+*Drawn by layout/picture.py from the layout that `make layout` writes at commit 76365fb.*
 
 The drawn first integrator (layout/integrator1.py) holds the OTA, the CMFB and the holding CDS network in one cell of
-330.5 x 202.5 um. The input pair is common-centroid with dummies, and the capacitor units of Cs1, Cf1, Ch and Ccds sit in
-one array with a ring of dummies, the two halves of X and N routed as mirror images. Substrate and well ties are placed
-every 12 um. Guard rings and interdigitated mirrors are not in this layout (see the open items).
+357.1 x 207.8 um. The input pair is common-centroid with dummies, and the folding sinks and the top sources are
+interdigitated across the halves as common-centroid mirrors. The capacitor units of Cs1, Cf1, Ch and Ccds sit in one
+array with a ring of dummies, the two halves of X and N routed as mirror images, and the array and the CMFB's
+capacitors stand in one p+ guard ring. Each transistor group sits in its own guard ring, p+ on vss around the NMOS
+groups and n+ on vdd around the PMOS groups.
 
 ## Open items
 
 | Item | State |
 |---|---|
-| dc, dc_mismatch | the runs that go through meet the limit (0.0086 FS at worst); three corner runs and one sample stop |
-| agreement | met at tt and slow_hot (8.8% at worst), 57% at fast_hot from wrong decisions of the long runs |
-| run time of the long runs | 334 to 407 s of CPU each, over the 4 minutes that the architecture asks for |
-| CPU of a CI run | 12,080 s in the CI run of ed5096f, over the 12,000 s that a two-core machine allows |
+| run time of the long runs | 367 to 410 s of CPU each, over the 4 minutes that the architecture asks for |
+| CPU of a CI run | 12,570 s in the CI run of 76365fb, over the 12,000 s that a two-core machine allows |
 | settling at 0.7 times the bias current | 1.38 us at slow_cold and 1.48 us at slow_hot, over the 1.3 us budget; the row's 1.6 us is met |
-| layout matching | no guard rings and no interdigitated mirrors in the drawn cell; a version with both moved the stops of the long runs and was taken out again |
+| stretch row cds_benefit | -0.8 to -1.3 dB against 10 dB |
+| long runs against a fine-step reference | the bits part from a tighter run's after some cycles, where x2 drifts a few mV apart; see signoff/pending |
+| planted model fault of the OTA's cascode bias | does not fail the sndr row (77.87 dB at worst); a second model fault, Cs2 of two units, does (54.6 to 56.3 dB) |

@@ -283,3 +283,17 @@ In the run of 0bb383f the 16 dc runs took 409 to 461 s of analysis each and the 
 CI run of 8ae8a04 for about the same points: the 1,357 s less than that run is mostly this machine's speed,
 which moved the same decks by 2,800 s before. 13,761 s is over the 12,000 s budget; on two cores it would
 take about 115 minutes, near CI's 120. ci-cpu stays open with it, after the three attempts above.
+
+## CI runs of the redrawn layout
+
+`bash .ci/run` on clean clones, under `/usr/bin/time -v`, 2026-12-25 (nproc 8, "AMD EPYC"):
+
+| Commit | Result | CPU, user and system | Wall time | Alone on the machine |
+|---|---|---|---|---|
+| 1520073 (guard rings and interdigitated mirrors, the StrongARM's output inverters of 0.5 um channels at dout's driver's widths) | SIGNOFF FAIL: one wrong decision in a start cycle at slow_hot +0.25 FS, agreement 10.36 % at fast_hot -0.25 FS (doc/notes, reset of the StrongARM) | 14,518 s | 37.0 min | no: two model bench runs and runs of the model alone shared it |
+| 488b371 (main with the planted fault int2_cs2_doubled) | SIGNOFF OPEN for signoff/suwara.toml (the listed model-fault miss), SIGNOFF PASS for signoff/integrator1.toml | 14,237 s | 38.8 min | no: the quantizer bench, 18 twelve-cycle copies of long runs and two stopping decks shared it |
+| 76365fb (the output inverters at minimum widths, with that fault) | the same | 12,570 s | 30.8 min | yes, but for its last minute, when the tighter check started |
+
+In the run of 76365fb the 16 dc runs took 367 to 410 s of analysis each and the two dc_start runs 387 and
+393 s, with 77,264 to 83,641 points and 306,490 to 323,560 Newton iterations. 12,570 s is still over the
+12,000 s budget (on two cores about 105 minutes), so ci-cpu stays open with it as its best figure.

@@ -169,3 +169,16 @@ rises. The planted model fault's SNDR on this layout is 80.23 dB at tt, 77.87 dB
 slow_hot and 79.27 dB at fast_hot (the unfaulted model 79.27, 79.74, 78.59 and 78.27 dB), so it stays a
 listed miss: the fault moves the model's offset, which the SNDR leaves out (doc/notes, the model's offset and
 SNDR), and no figure of the SNDR. The layout stays on branch layout-matching until that edge is made robust.
+
+## Result
+
+The StrongARM's output inverters were then made gates of 0.5 um channels (doc/notes, reset of the StrongARM),
+at minimum widths after the wider ones decided late in a start cycle. The CI run of the layout with them
+(`bash .ci/run` on a clean clone of commit 76365fb, 2026-12-25, nproc 8, "AMD EPYC", 12,570 s of CPU in 30.8
+minutes) ended SIGNOFF OPEN for signoff/suwara.toml, with every row met and only the listed model-fault miss,
+and SIGNOFF PASS for signoff/integrator1.toml: DRC with no violation, LVS with 85 devices and 24 ports
+matched, 1720 fF of wiring, the settle row at 0.839 to 1.150 us alone and 0.707 to 1.364 us with the bias
+block. All 18 long runs went through 288 cycles with no wrong decision (dc 0.00041 FS at worst, agreement
+1.85 to 8.94 %, fast_hot +0.25 FS the highest). The planted model fault's SNDR is 80.23 dB at tt, 77.87 dB at
+slow_cold, 79.87 dB at slow_hot and 79.27 dB at fast_hot, a listed miss as before, and the fault int2_cs2_doubled
+(Cs2 of two units) fails the sndr row at 54.6 to 56.3 dB. The layout landed with that run.
