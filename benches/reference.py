@@ -83,8 +83,7 @@ def compare(reference, run, near_tie, tolerance=STATE_TOLERANCE):
 
 
 def read_loop(path):
-    """A loop record as benches/measure.py reads it, less the rows that repeat the time before them: at a
-    breakpoint ngspice can write one time twice. A time that goes back fails."""
+    """A loop record, read as the dc bench reads it (measure.read_wrdata)."""
     return measure.read_wrdata(path, measure.LOOP_COLUMNS)
 
 

@@ -10,8 +10,8 @@ xccn outn cmc cap_cmim w=8.16u l=8.16u
 * Each p1 moves Cs/(Cs + Cc) of the common-mode error onto Cc, half of it with Cs = Cc. With 50 fF (a
 * third) the first integrator's output common mode was 0.30, 0.23 and 0.15 V low in the loop's first three
 * cycles after power-up, and the latch, fed from the outputs, once decided too late for the store
-* (doc/notes, common mode of the loop's start-up). Cs loads the
-* outputs in p1 only, where the OTA holds; the p2 settling does not see it.
+* (doc/notes, common mode of the loop's start-up). Cs loads the outputs in p1 only, where the OTA holds;
+* the p2 settling does not see it.
 xcsp tp bp cap_cmim w=8.16u l=8.16u
 xcsn tn bn cap_cmim w=8.16u l=8.16u
 
