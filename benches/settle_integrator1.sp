@@ -38,8 +38,8 @@ xint1 vinp vinn vrefp vrefn vcm vcmi vbcm ib dp dn x1p x1n x1p x1n cmc cmc p1 p1
 * Start: every node at 0 V with the sources at their levels (uic), as the long runs start. With all the
 * phases open at t = 0 ngspice finds no operating point (gmin and source stepping fail) and its fallback
 * to a transient started the walk from another state (x1 115 mV against 206 mV from zero at the end of
-* cycle 1, tt, on a trial layout of the cell with guard rings). From zero, cycle 0 lifts x1 from 0 V as
-* the walk above assumes, and from cycle 5 each walk step is the same 12.46 mV in both starts.
+* cycle 1, tt, drawn cell). From zero, cycle 0 lifts x1 from 0 V as the walk above assumes, and from
+* cycle 5 each walk step is the same 12.46 mV in both starts.
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(xint1.xnet.sump) v(xint1.xnet.sumn) v(xint1.np) v(xint1.nn) v(p1e) v(p2) v(p2e)
