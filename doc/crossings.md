@@ -68,3 +68,18 @@ At 0.7 times its current the first integrator still meets the settle row, but it
 1.3 us that the architecture budgets for that case at slow_cold and slow_hot. The case is listed
 in signoff/pending (settle-bias-budget) until the OTA is given more current or a faster first
 stage.
+
+The same bench with the bench currents at 0.84 and 0.875 times, which stand for OTA1 at 1.2 and 1.25 times its
+present current under the same 0.7 spread (`signoff sim` of a working copy of crossings/integrator1_bias.toml with
+those ibias values, extracted netlist, commit 76365fb, 2026-12-25):
+
+| Corner | ibias | settling_us | Budget (at most 1.3 us) |
+|---|---|---|---|
+| slow_cold | 0.84 | 1.203 | met |
+| slow_hot | 0.84 | 1.300 | at the bound |
+| slow_cold | 0.875 | 1.164 | met |
+| slow_hot | 0.875 | 1.270 | met |
+
+So OTA1 needs about 1.25 times its current (13 units of the bias block's ib1 mirror in place of 10, about 3.6 uW
+more at tt, within the power row's 25 uW) to hold the budget; the change has not been made, since it moves every
+long run.
