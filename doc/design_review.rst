@@ -339,11 +339,12 @@ with the layout's matching.
    * - S11
      - Options proved on today's layout alone, with a finer grid standing in for a tighter tolerance.
      - serious
-     - The tighter check runs all 18 long runs with the grid's spacing halved and with reltol 1e-4; all go through,
-       with bit departures where x2 and the adder's sums drift a few mV apart, recorded. The rerun on the redrawn
-       layout is the layout-matching issue's.
-     - ``make tighter``, outside CI, in doc/notes (step control of the long runs); long-run-reference in
-       signoff/pending.
+     - The tighter check runs all 18 long runs with the grid's spacing halved and with reltol 1e-4. On the redrawn
+       layout (commit 76365fb) all 54 runs go through; the reltol 1e-4 runs part from the deck's in the start
+       cycles, and one of them (slow_hot +0.25 FS) loses the decision of start cycle 1 at a latch input common mode
+       of 0.25 V, recorded.
+     - ``make tighter``, outside CI, in doc/notes (step control of the long runs); long-run-reference and
+       start-up-decision in signoff/pending.
    * - S12
      - The grid as first measured (1 ns over 30 ns after every clk fall) cost about 42,000 points a run, and with
        clockgen_long on it too a CI run would take about 140 minutes on two cores.

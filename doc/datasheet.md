@@ -202,5 +202,6 @@ groups and n+ on vdd around the PMOS groups.
 | CPU of a CI run | 12,570 s in the CI run of 76365fb, over the 12,000 s that a two-core machine allows |
 | settling at 0.7 times the bias current | 1.38 us at slow_cold and 1.48 us at slow_hot, over the 1.3 us budget; the row's 1.6 us is met |
 | stretch row cds_benefit | -0.8 to -1.3 dB against 10 dB |
-| long runs against a fine-step reference | the bits part from a tighter run's after some cycles, where x2 drifts a few mV apart; see signoff/pending |
+| long runs against a finer simulation | every run of the tighter check goes through, but the finer runs part from the deck's in the start cycles; see signoff/pending |
+| decision of a start cycle at slow_hot | a reltol 1e-4 run lost the decision of start cycle 1 at a latch input common mode of 0.25 V, so discard the start cycles as above |
 | planted model fault of the OTA's cascode bias | does not fail the sndr row (77.87 dB at worst); a second model fault, Cs2 of two units, does (54.6 to 56.3 dB) |

@@ -261,6 +261,99 @@ of the decisions that the step grid was made for: with the grid no run stores a 
 StrongARM once started (the tighter check above). The tighter check's reltol 1e-4 runs part from the
 deck's at the same cycles of tt +0.25 FS (8 and 45). This item stays open as long-run-reference in signoff/pending.
 
+## The tighter check and the reference on the redrawn layout
+`make tighter NANWATCH=nanwatch.so` (its three signoff sim commands at once) beside `make reference`, outside CI,
+on commit 76365fb (the layout with guard rings and interdigitated mirrors, the StrongARM's output inverters of
+0.5 um channels at minimum widths), on the eight-core "AMD EPYC" machine, 2026-12-25, so that up to 22 runs shared
+its cores (and, for the last 40 minutes, a CI run). Analysis times are elapsed times under that sharing, about three
+times a run's CPU. For 83 s the eight reltol 1e-4 runs still going were stopped with SIGSTOP so that the CI run's dc
+benches could end within their 30 minutes; that changes no figure but their elapsed times. The decisions were judged
+with the dc bench's functions on the records (benches/dc.py, transistor_figures), without the model, and the wild
+iterates are nanwatch's WILD lines (a device evaluation with a terminal beyond 10 V).
+
+Every run of the three variants went through its 288 cycles: the 18 deck runs, the 18 with the grid halved and the
+18 at reltol 1e-4, among them fast_hot +0.25 FS, which stopped at 80.1 us on commit a47c698. The deck's own runs
+repeat the CI run of 76365fb point for point:
+
+| Run | Error | Wrong decisions | Near-ties | Points | Iterations | analysis time (s), elapsed | Wild iterates | Grid halved: wrong decisions, points |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot -0.25 FS | 4.9e-05 FS | 0 | 4 | 83,641 | 323,560 | 1,224 | 541 | 0, 92,053 |
+| fast_hot +0.25 FS | 2.6e-05 FS | 0 | 2 | 83,292 | 322,474 | 1,218 | 722 | 0, 91,688 |
+| slow_cold -0.25 FS | 0.00026 FS | 0 | 0 | 77,990 | 313,378 | 1,178 | 1,008 | 0, 87,299 |
+| slow_cold +0.25 FS | 0.00038 FS | 0 | 5 | 77,871 | 311,868 | 1,156 | 1,133 | 0, 87,201 |
+| slow_hot -0.25 FS | 8e-05 FS | 0 | 1 | 80,344 | 310,528 | 1,155 | 3,002 | 0, 93,541 |
+| slow_hot +0.25 FS | 0.00013 FS | 0 | 5 | 80,189 | 307,621 | 1,171 | 2,747 | 0, 93,243 |
+| tt -0.25 FS | 0.00019 FS | 0 | 2 | 77,931 | 312,581 | 1,194 | 2,873 | 0, 86,423 |
+| tt +0.25 FS | 0.00041 FS | 0 | 3 | 77,780 | 312,802 | 1,190 | 3,638 | 0, 86,519 |
+| tt -0.25 FS, sample 1 | 8.2e-05 FS | 0 | 71 | 78,559 | 308,927 | 1,165 | 545 | 0, 87,902 |
+| tt +0.25 FS, sample 1 | 0.00012 FS | 0 | 76 | 78,788 | 309,851 | 1,195 | 597 | 0, 88,075 |
+| tt -0.25 FS, sample 2 | 0.00035 FS | 0 | 69 | 78,400 | 307,880 | 1,145 | 444 | 0, 86,707 |
+| tt +0.25 FS, sample 2 | 0.00031 FS | 0 | 74 | 78,537 | 309,257 | 1,202 | 1,304 | 0, 87,405 |
+| tt -0.25 FS, sample 3 | 2.4e-05 FS | 0 | 67 | 77,264 | 306,490 | 1,168 | 647 | 0, 84,741 |
+| tt +0.25 FS, sample 3 | 0.00016 FS | 0 | 77 | 77,347 | 306,865 | 1,157 | 1,113 | 0, 85,256 |
+| tt -0.25 FS, sample 4 | 6.6e-05 FS | 0 | 75 | 79,638 | 318,037 | 1,199 | 1,945 | 0, 87,031 |
+| tt +0.25 FS, sample 4 | 0.00017 FS | 0 | 68 | 79,363 | 316,664 | 1,201 | 2,094 | 0, 87,230 |
+| tt -0.25 FS (dc_start) | 0.00018 FS | 0 | 3 | 78,018 | 312,885 | 1,178 | 2,942 | 0, 86,529 |
+| tt +0.25 FS (dc_start) | 0.00042 FS | 0 | 3 | 77,905 | 312,938 | 1,184 | 3,544 | 0, 86,603 |
+
+Compared with the deck's runs (benches/reference.py's comparison, the variant's record taken as the finer one, so
+a bit that differs where the variant's sum is beyond the dc bench's threshold is a miss; after a miss or a near-tie
+that went the other way, cycles count as compared again only once x1 and x2 come within 1 mV):
+
+| Run | Grid halved: misses | cycles compared | x1 apart in step, at most (mV) | reltol 1e-4: misses | cycles compared | x1 apart in step, at most (mV) | reltol 1e-4: points, wrong decisions, wild iterates |
+|---|---|---|---|---|---|---|---|
+| fast_hot -0.25 FS | 1 (cycle 153) | 154 | 0.11 | 1 (cycle 0 x1 1.74 mV) | 1 | 1.74 | 186,614, 0, 107 |
+| fast_hot +0.25 FS | 0 | 77 | 0.39 | 1 (cycle 0 x1 2.79 mV) | 1 | 2.79 | 184,614, 0, 364 |
+| slow_cold -0.25 FS | 0 | 288 | 0.16 | 1 (cycle 4) | 5 | 0.08 | 173,065, 0, 191 |
+| slow_cold +0.25 FS | 2 (cycles 187, 264) | 222 | 0.17 | 1 (cycle 0) | 1 | 0.00 | 173,676, 0, 147 |
+| slow_hot -0.25 FS | 1 (cycle 193) | 194 | 0.09 | 0 | 5 | 0.11 | 174,619, 0, 18 |
+| slow_hot +0.25 FS | 0 | 288 | 0.01 | 1 (cycle 1) | 2 | 0.15 | 175,470, 1, 24 |
+| tt -0.25 FS | 1 (cycle 142) | 143 | 0.33 | 1 (cycle 0) | 1 | 0.00 | 180,397, 0, 0 |
+| tt +0.25 FS | 0 | 288 | 0.10 | 1 (cycle 0) | 1 | 0.00 | 179,876, 0, 2 |
+| tt -0.25 FS, sample 1 | 0 | 279 | 0.13 | 0 | 97 | 0.21 | 179,100, 0, 21 |
+| tt +0.25 FS, sample 1 | 0 | 281 | 0.05 | 0 | 134 | 0.16 | 179,091, 0, 6 |
+| tt -0.25 FS, sample 2 | 0 | 103 | 0.14 | 0 | 1 | 0.00 | 179,095, 0, 3 |
+| tt +0.25 FS, sample 2 | 0 | 284 | 0.02 | 0 | 1 | 0.00 | 178,339, 0, 8 |
+| tt -0.25 FS, sample 3 | 0 | 102 | 0.29 | 0 | 1 | 0.00 | 178,794, 0, 11 |
+| tt +0.25 FS, sample 3 | 0 | 268 | 0.02 | 0 | 1 | 0.00 | 178,926, 0, 12 |
+| tt -0.25 FS, sample 4 | 0 | 209 | 0.36 | 0 | 1 | 0.00 | 179,427, 0, 7 |
+| tt +0.25 FS, sample 4 | 0 | 14 | 0.04 | 0 | 92 | 0.60 | 179,564, 0, 0 |
+| tt -0.25 FS (dc_start) | 1 (cycle 62) | 63 | 0.17 | 1 (cycle 62) | 63 | 0.52 | 180,400, 0, 0 |
+| tt +0.25 FS (dc_start) | 0 | 209 | 0.12 | 1 (cycle 40) | 41 | 0.76 | 180,062, 0, 0 |
+
+At reltol 1e-4 most runs part from the deck's in the start cycles: at tt and slow_cold +0.25 FS in cycle 0, where the
+latch input's common mode is near 0 V and neither run decides, so the bit is the store's state from power-up, which
+the two step sequences resolve differently; at fast_hot x1 ends the first p2 1.7 and 2.8 mV apart, as before. In the
+mismatch samples the first bit goes the other way at a near-tie of the samples' 43 mV threshold. The comparison
+then says little past the start. The grid halved stays in step much longer (14 to 288 cycles) and parts at single
+bits late in the runs.
+
+The reltol 1e-4 run of slow_hot +0.25 FS made one wrong decision, in start cycle 1: the latch input's common mode was
+0.25 V, the StrongARM decided just as pc fell, and the store did not take the decision. The deck's run of the same
+point decided 2.5 ns before pc fell at 0.24 V. So the start cycle in which the latch input's common mode crosses
+about 0.25 V at slow_hot is a decision that the circuit can lose, whatever the step (doc/notes, reset of the StrongARM):
+the start-up is open as start-up-decision in signoff/pending.
+
+`make reference` on the same commit (the first 64 cycles at tt and fast_hot for both inputs; the deck's options
+against a 2 ns maximum step, reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15 and a grid four times finer):
+
+| Run | Deck's options: CPU (s), points, iterations | Reference: CPU (s), points, iterations | Comparison |
+|---|---|---|---|
+| tt -0.25 FS | 274, 17,316, 69,667 | 1,772, 185,969, 479,750 | cycle 0's bit differs (the store's power-up state; neither decides), out of step for the other 63 cycles |
+| tt +0.25 FS | 273, 17,339, 69,852 | 1,787, 185,808, 478,743 | the same |
+| fast_hot -0.25 FS | 285, 18,609, 72,015 | 1,782, 186,553, 475,730 | x1 1.75 mV apart at the end of the first p2, out of step for the other 63 cycles |
+| fast_hot +0.25 FS | 291, 18,543, 71,821 | 1,769, 186,496, 476,085 | x1 2.80 mV apart at the end of the first p2, out of step for the other 63 cycles |
+
+The CPU columns are ngspice's analysis times, elapsed under the sharing above. The reference thus no longer shows
+the deck following it over the first 64 cycles at tt, since the power-up state of the store comes out the other
+way in the fine-step run; a comparison from a common state after the start is what it would take.
+
+The wild iterates of the deck's runs (tools/wild_count.py on three of them): tt +0.25 FS 3,638, most at clk rise +5
+ns (p2's fall: the clock's n2b, n2 and p2 drivers) and clk fall +5 ns; slow_hot -0.25 FS 3,002, most at clk fall +5
+ns (p1's fall: the clock's n1, n1b and p1b drivers); fast_hot -0.25 FS 541, spread over the integrators' switches and
+the clock's drivers. In those three the quantizer accounts for 48 to 462 of them. All 18 deck runs throw 444 to 3,638 each, against
+486 to 9,432 on a47c698.
+
 ## The latch's clock with margin
 The quantizer bench now prints, in each of its 14 cases, pc's high time, the StrongARM's decision after
 pc rises, the time from pc's fall to p2e's rise, and whether the store held through pc's fall (the bit in

@@ -109,4 +109,5 @@ on the schematic) met every quantizer row:
 The decisions now come 0.2 to 0.7 ns after those with the kit cells, and the step grid's decision windows at
 tt and fast_hot reach 1 ns further than before (benches/step_grid.py). A start cycle whose common mode sits
 where the latch decides just as pc falls is still possible in principle, and the start cycles' hold test in
-the dc bench is where it would show.
+the dc bench is where it would show. The tighter check on commit 76365fb showed it: its reltol 1e-4 run of
+slow_hot +0.25 FS lost start cycle 1 at 0.25 V (doc/notes, step control of the long runs).
