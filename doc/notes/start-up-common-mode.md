@@ -43,3 +43,22 @@ ota1_cm_pm (88.6 deg at least).
 
 ## Result
 The long runs with it are recorded in doc/notes, step control of the long runs, and in the CPU of a CI run.
+
+## The start cycle at the latch's threshold
+With the StrongARM's output inverters of 0.5 um channels (doc/notes, reset of the StrongARM), the tighter check's
+reltol 1e-4 run of slow_hot +0.25 FS on commit 76365fb lost start cycle 1: the latch input's common mode was 0.25 V
+and the StrongARM decided just as pc fell. Each start crosses the range in which the latch decides late, so some
+start cycle can fall where the decision comes as pc falls.
+
+One attempt, outside CI: copies of the 18 long runs of the CI run of 76365fb and of that reltol 1e-4 deck, cut to
+their first 12 cycles, with the CMFB's Cs at 200 fF (11.62 um squares in the extracted first integrator and in the
+cmfb cell), judged with the dc bench's decision measure:
+
+| Cs a side | reltol 1e-4 slow_hot +0.25 FS, cycle 1 | wrong decisions, 18 runs, cycles 0 to 11 |
+|---|---|---|
+| 100 fF (as built) | decided as pc fell at 0.25 V, lost | 0 |
+| 200 fF | decided 7.4 ns before pc fell at 0.31 V | 3 (slow_hot -0.25 FS and tt -0.25 FS samples 2 and 3, cycle 1 at 0.23 to 0.29 V, decided 0.3 to 0.8 ns before pc fell) |
+
+A faster common-mode start moves the crossing onto other runs' cycle 1 and does not remove it, so Cs stays at
+100 fF. What removes it is a latch that is not clocked until its input's common mode is up, or one that decides
+in time down to about 0.2 V; start-up-decision stays open in signoff/pending.
