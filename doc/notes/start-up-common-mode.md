@@ -57,7 +57,7 @@ cmfb cell), judged with the dc bench's decision measure:
 | Cs a side | reltol 1e-4 slow_hot +0.25 FS, cycle 1 | wrong decisions, 18 runs, cycles 0 to 11 |
 |---|---|---|
 | 100 fF (as built) | decided as pc fell at 0.25 V, lost | 0 |
-| 200 fF | decided 7.4 ns before pc fell at 0.31 V | 3 (slow_hot -0.25 FS and tt -0.25 FS samples 2 and 3, cycle 1 at 0.23 to 0.29 V, decided 0.3 to 0.8 ns before pc fell) |
+| 200 fF | decided 7.4 ns before pc fell at 0.31 V | 3 (slow_hot -0.25 FS and tt -0.25 FS samples 2 and 3, cycle 1 at 0.24 to 0.29 V, decided 0.3 to 0.8 ns before pc fell) |
 
 A faster common-mode start moves the crossing onto other runs' cycle 1 and does not remove it, so Cs stays at
 100 fF. What removes it is a latch that is not clocked until its input's common mode is up, or one that decides
