@@ -10,21 +10,19 @@ writes it into each long run's deck for the run's corner (insert), where the dec
 Its windows are measured from the fall of the bench's clock, which falls at tclk/2 in every cycle of the
 long runs' decks, and hold the edges where the long runs' store flipped or their Newton iterates went
 wild: pc's rise and the StrongARM's decision, which the SR latch takes, and pc's fall with p2e's and p2's
-rise. The edges, over cycles 8 to 287 of the CI run of fbb7e3e (ns after clk falls, earliest to latest,
+rise. The edges, over cycles 8 to 287 of the CI run of 76365fb (ns after clk falls, earliest to latest,
 all runs at the corner, mismatch samples and dc_start at tt included; decisions as median / 99.9 % /
 latest):
 
     corner      pc rises      latch decides          pc falls      p2 rises
-    tt          8.27-8.39     10.31 / 11.77 / 12.28  18.39-18.66   18.25-18.53
-    fast_hot    8.03          10.11 / 11.58 / 11.60  18.18-18.26   18.09-18.17
-    slow_cold   9.45-9.50     12.39 / 15.92 / 16.50  20.73-20.85   20.53-20.66
-    slow_hot    12.03-12.04   14.45 / 16.16 / 16.40  27.18-27.22   26.98-27.03
+    tt          8.27-8.43     10.62 / 11.69 / 12.03  18.45-18.66   18.33-18.53
+    fast_hot    7.98-8.03     10.45 / 11.61 / 11.94  18.15-18.23   18.06-18.13
+    slow_cold   9.40-9.54     12.05 / 13.51 / 13.80  20.76-20.95   20.55-20.75
+    slow_hot    12.00-12.06   14.79 / 15.82 / 15.86  27.19-27.23   26.99-27.03
 
-The StrongARM's output inverters of 0.5 um channels at minimum widths load its outputs a little more
-than the kit cells did, and the quantizer bench's latest decision after pc's rise came 0.5 ns later at
-tt, 0.7 at fast_hot, 0.2 at slow_cold and 0.4 at slow_hot (doc/notes, reset of the StrongARM): the
-decision windows at tt and fast_hot reach 1 ns further, and those of slow_cold and slow_hot already held
-the shift in their margins."""
+The decision windows of tt and fast_hot were set 1 ns longer than before for the StrongARM's output
+inverters of 0.5 um channels, from the quantizer bench's later decisions (doc/notes, reset of the
+StrongARM); the long runs' latest decisions came 0.5 ns or more before their ends."""
 
 import sys
 
