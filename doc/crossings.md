@@ -80,6 +80,6 @@ those ibias values, extracted netlist, commit 76365fb, 2026-12-25):
 | slow_cold | 0.875 | 1.164 | met |
 | slow_hot | 0.875 | 1.270 | met |
 
-So OTA1 needs about 1.25 times its current (13 units of the bias block's ib1 mirror in place of 10, about 3.6 uW
+So OTA1 needs about 1.25 times its current (13 units of the bias block's ib1 mirror in place of 10 give 1.3 times, about 3.6 uW
 more at tt, within the power row's 25 uW) to hold the budget; the change has not been made, since it moves every
 long run.
