@@ -294,6 +294,7 @@ take about 115 minutes, near CI's 120. ci-cpu stays open with it, after the thre
 | 488b371 (main with the planted fault int2_cs2_doubled) | SIGNOFF OPEN for signoff/suwara.toml (the listed model-fault miss), SIGNOFF PASS for signoff/integrator1.toml | 14,237 s | 38.8 min | no: the quantizer bench, 18 twelve-cycle copies of long runs and two stopping decks shared it |
 | 76365fb (the output inverters at minimum widths, with that fault) | the same | 12,570 s | 30.8 min | yes, but for its last minute, when the tighter check started |
 | 1ec31a6 (76365fb with the notes and figures of its run, and main's comment-only commits merged) | the same | 13,406 s | 55.0 min | no: the tighter check's last runs shared its first 40 minutes |
+| dbedb0e (main after the landing, notes and texts only since 1ec31a6) | the same | 13,031 s | 31.4 min | yes |
 
 In the run of 76365fb the 16 dc runs took 367 to 410 s of analysis each and the two dc_start runs 387 and
 393 s, with 77,264 to 83,641 points and 306,490 to 323,560 Newton iterations. 12,570 s is still over the
