@@ -3,7 +3,8 @@
 CONFIG := signoff/suwara.toml
 CONFIGS := signoff/suwara.toml signoff/integrator1.toml
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs
+CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs,ss_high_cold,ss_high_cold_wcs,tt_high_cold
+HIGH_COLD_CORNERS := ss_high_cold,ss_high_cold_wcs,tt_high_cold
 CROSSING_BENCHES := clockgen quantizer startup ota1 ota2 settle
 CROSSING_JOBS ?= 5
 BENCH ?= dc
@@ -50,7 +51,8 @@ build/gds/integrator1.gds: layout/integrator1.py layout/pcell.py
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# Shortest bench of each block at the crossings, outside CI; results go to doc/crossings.md
+# Shortest bench of each block at the crossings, and the long runs and the model where the latch's clock is
+# shortest, outside CI; results go to doc/crossings.md
 crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
@@ -63,6 +65,13 @@ crossings:
 	signoff sim crossings/integrator1_bias.toml settle --corner slow_cold_ib07,slow_hot_ib07,tt_ib13,fast_hot_ib13 \
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/settle_bias > build/crossings/settle_bias.log 2>&1; \
 	echo "crossings: settle_bias exited with $$?"
+	echo "crossings: dc and model at high supply and cold, where pc is shortest"
+	signoff sim $(CROSSINGS) dc --corner $(HIGH_COLD_CORNERS) --at dcin=0.25,-0.25 --samples 0 -j $(CROSSING_JOBS) \
+		--out build/crossings/dc > build/crossings/dc.log 2>&1; \
+	echo "crossings: dc exited with $$?"
+	signoff sim $(CROSSINGS) model --corner $(HIGH_COLD_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
+		--out build/crossings/model > build/crossings/model.log 2>&1; \
+	echo "crossings: model exited with $$?"
 
 # The long runs' options against a fine-step reference over their first 64 cycles, outside CI
 # (doc/notes on the step control of the long runs)

@@ -22,7 +22,11 @@ latest):
 
 The decision windows of tt and fast_hot were set 1 ns longer than before for the StrongARM's output
 inverters of 0.5 um channels, from the quantizer bench's later decisions (doc/notes, reset of the
-StrongARM); the long runs' latest decisions came 0.5 ns or more before their ends."""
+StrongARM); the long runs' latest decisions came 0.5 ns or more before their ends.
+
+The crossings at 1.32 V and -20 C (crossings/crossings.toml), where pc is high for the shortest time, run
+outside CI with one window from before pc's rise to past p2's rise, not trimmed. In their dc runs on commit
+d94882f pc rose 6.5 to 7.1 ns and p2 14.4 to 15.7 ns after clk fell."""
 
 import sys
 
@@ -37,6 +41,9 @@ WINDOWS = {
     "fast_hot": [(7e-9, 13e-9), (17e-9, 19e-9)],
     "slow_cold": [(8.5e-9, 14.5e-9), (20e-9, 22e-9)],
     "slow_hot": [(11e-9, 19e-9), (25.5e-9, 28.5e-9)],
+    "ss_high_cold": [(6e-9, 17.5e-9)],
+    "ss_high_cold_wcs": [(6e-9, 17.5e-9)],
+    "tt_high_cold": [(5.5e-9, 16.5e-9)],
 }
 MARK = "* step grid:"
 

@@ -394,3 +394,9 @@ with the layout's matching.
        and say so; from zero, x1 starts the walk at cycle 0's lift, as the walk assumes (doc/notes, start of the
        settle decks).
      - rows settle, hold_slope and cds_residual in CI (signoff/suwara.toml and signoff/integrator1.toml).
+   * - C1
+     - At ss, 1.32 V and -20 C the adder's switch charge pulls the latch input to 0.42 V, and the StrongARM
+       decides nothing within pc.
+     - serious
+     - None landed; five attempts recorded.
+     - quantizer_pc_margin at the crossings of 1.32 V and -20 C; latch-window in signoff/pending.

@@ -72,7 +72,9 @@ int2_cs2_doubled (Cs2 of two units, as for the textbook loop's second coefficien
 row, 77.87 dB at worst (slow_cold), since it moves the model's offset, which the SNDR leaves out; it is a listed miss
 in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 12,570 s of CPU in 30.8 minutes on eight
 cores ("AMD EPYC"), over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The crossings
-are recorded in doc/crossings.md.
+are recorded in doc/crossings.md. At slow transistors, 1.32 V and -20 C the StrongARM does not decide within pc, so
+the quantizer bench's pc margin and the dc runs' decisions miss there; that case and the ota1 bench's missing
+operating point there are open in signoff/pending (latch-window, ota1-high-cold).
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 
@@ -100,7 +102,7 @@ runs `signoff run` whole on signoff/suwara.toml and signoff/integrator1.toml. CI
 | `make bench BENCH=settle CORNER=slow_cold` | one bench at one corner |
 | `make gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners (build/gmid_tables.csv) |
 | `make layout` | the drawn first integrator, build/gds/integrator1.gds |
-| `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.md) |
+| `make crossings` | each block's shortest bench at the crossings, and the dc and model benches at 1.32 V and -20 C, outside CI (doc/crossings.md) |
 | `make decimator` | the decimator's Icarus testbenches on test bitstreams against the model's sinc3, and the reset test |
 | `make datasheet RUN_NAME="CI run of commit X"` | the datasheet's plots from the last signoff run (doc/plots) |
 | `make test` | everything that CI runs |

@@ -9,7 +9,7 @@ make crossings CROSSING_JOBS=1
 ```
 
 which runs the shortest bench of each block once at every crossing from the unlocked
-configuration crossings/crossings.toml (the project configuration plus five corners), and the
+configuration crossings/crossings.toml (the project configuration plus eight corners), and the
 settle bench of the drawn first integrator alone at 0.7 and 1.3 times its bias current from
 crossings/integrator1_bias.toml. Logs and tables go to build/crossings.
 
@@ -20,6 +20,9 @@ crossings/integrator1_bias.toml. Logs and tables go to build/crossings.
 | ff_high_hot_wcs | ff | 1.32 V | 85 C | wcs |
 | tt_wcs | tt | 1.2 V | 27 C | wcs |
 | tt_bcs | tt | 1.2 V | 27 C | bcs |
+| ss_high_cold | ss | 1.32 V | -20 C | typical |
+| ss_high_cold_wcs | ss | 1.32 V | -20 C | wcs |
+| tt_high_cold | tt | 1.32 V | -20 C | typical |
 
 ## Results
 
@@ -50,6 +53,48 @@ every other leaf is its schematic. Every row is met at every crossing.
 The clock generator holds no passives, so its figures at tt_wcs and tt_bcs are the same, and at
 ff_high_hot_wcs they are those of fast_hot. The closest margins are the first OTA's gain at
 ss_low_cold_bcs (4.3 dB above its limit) and the CDS residual at ff_low_hot (0.185 against 0.2).
+
+## High supply and cold
+
+At 1.32 V and -20 C the delay line is at its fastest, so pc is high for the shortest time, 8.1 to 8.8 ns. The
+three crossings there were added later than the five above, and `make crossings` also runs the dc bench (both
+inputs) and the model bench at them. Figures from `signoff sim crossings/crossings.toml` of the benches below on
+commit d94882f with these corners and their step grids added, 2026-12-26 (the circuits of that commit), read from
+values.csv and the run logs. The first integrator is its extracted netlist in ota1, settle and dc. The model
+bench was not run at these crossings for this table.
+
+| Row | Limit | ss_high_cold | ss_high_cold_wcs | tt_high_cold |
+|---|---|---|---|---|
+| clock_gap (ns) | at least 5 | 10.86 | 10.86 | 10.05 |
+| clock_early (ns) | at least 2 | 3.51 | 3.51 | 3.24 |
+| clock_pc_after_p1 (ns) | at least 1 | 2.38 | 2.38 | 2.21 |
+| clock_pc_after_p2 (ns) | at least 0 | 0.218 | 0.218 | 0.173 |
+| clock_current (uA) | at most 1 | 0.693 | 0.693 | 0.706 |
+| quantizer_decisions (cases) | at most 0 | no figure | no figure | 6 |
+| quantizer_pc_margin (ns) | at least 0 | no figure | no figure | -23,437 |
+| startup (%) | at most 5 | 0 | 0 | 0 |
+| ota1_gain, ota1_pm, ota1_cm_pm | | no figure | no figure | see below |
+| ota2_pm (deg) | at least 60 | 88.1 | 88.2 | 88.0 |
+| ota2_cm_pm (deg) | at least 45 | 83.6 | 84.0 | 83.0 |
+| settle (us) | at most 1.6 | 1.040 | 1.221 | 0.982 |
+| hold_slope (%) | at most 1 | 0.298 | 0.288 | 0.284 |
+| cds_residual | at most 0.2 | 0.163 | 0.163 | 0.163 |
+| decisions, dc runs at +0.25 and -0.25 FS (cycles) | at most 0 | no figure (84 and 59) | no figure (80 and 53) | 2 and 2 |
+
+The StrongARM does not decide within pc there. At ss_high_cold the quantizer bench found no decision in any
+case, so none of its measures has a figure, and at tt_high_cold pc was high for 8.09 ns while the 1 mV cases
+decided only in a later cycle (the pc margin's -23,437 ns). In the dc runs at tt_high_cold the store let go of
+an undecided latch in 2 cycles of each run. At ss_high_cold and ss_high_cold_wcs the dc bench gave no figure,
+since the model's quantizer deck found a decision against its input; the figures in parentheses are the dc
+bench's decision measure (benches/measure.py, 2 mV threshold) run by hand on those runs' records, in which the
+latch input's common mode fell to 0.29 V. doc/notes (common mode of the latch's input) gives the cause
+and the attempts, and signoff/pending lists the case (latch-window).
+
+The ota1 bench finds no operating point at ss_high_cold and ss_high_cold_wcs (gmin and source stepping fail,
+with ngspice's trouble at the bench's common-mode probe), so its rows have no figure there. At tt_high_cold its
+post-processing log gives 47.7 dB of gain and 89.1 and 88.3 deg of differential and common-mode phase margin,
+which signoff does not judge while two of the three corners have no figure. The case is listed in
+signoff/pending (ota1-high-cold) and has not been looked into yet.
 
 ## First integrator alone at 0.7 and 1.3 times its bias
 
