@@ -55,7 +55,7 @@ says otherwise.
 | ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 88.4 deg, 81.8 deg (fast_hot) | met |
 | startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
 | latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.019 mV (tt); 9.14 mV over eight tt samples | met |
-| clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 5.62 ns before p2 (fast_hot), 1000 cycles at every corner | met |
+| clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 5.62 ns before p2 (fast_hot), 1000 cycles at every corner; quantizer_pc_margin, added later, 5.74 ns (fast_hot) in the CI run of d1ed2d9 | met |
 | decimator, decimator_reset | 0 words, 0 samples | | 0 failures, 0 unknown outputs | met |
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns | met |
 | flow_routing | 0 violations | | 0 | met |

@@ -129,6 +129,10 @@ latch_offset_spread is 9.14 mV, one sigma over the eight mismatch samples at tt,
 values file holds no line for a sigma row, so the table gives none). integrator1 has zero DRC errors and matches
 its schematic in LVS (85 devices and 24 ports), with 1720 fF of extracted wiring on 74,205 um^2, in the same run.
 
+quantizer_pc_margin, pc's high time less the latch's latest decision, is a row added since that run. It reads
+6.47 ns (tt), 7.62 ns (slow_cold), 11.54 ns (slow_hot) and 5.74 ns (fast_hot) in `bash .ci/run` on a clean clone
+of commit d1ed2d9, 2026-12-26, on the same circuits.
+
 The extracted lines and the lines of blocks with no drawn layout come from `bash .ci/run` on a clean clone of commit
 76365fb, 2026-12-25, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml (every row met, one planted
 fault a listed miss) and SIGNOFF PASS for signoff/integrator1.toml. The schematic lines come from `signoff sim` of a

@@ -7,16 +7,16 @@ commit d94882f with those corners added) found no decision in any of its 14 case
 transistors, 1.32 V, -20 C) pc was high for 8.09 ns and the 1 mV cases went undecided (6 of the 12 sign and
 weight cases wrong). The dc bench at tt_high_cold found 2 wrong decisions in each run (the store let go of an
 undecided latch), and at ss_high_cold it gave no figure, since the model's quantizer block simulation stopped on
-a decision against its input.
+a decision against its input; the dc bench's decision measure, run by hand on those records, counts 84 and 59.
 
 ## Cause
 pc is high from the comparator tap of the delay line to p2's rise, five slow stages: 8.1 to 8.8 ns at 1.32 V
 and -20 C, against 10.4 ns at tt and 11.7 ns at slow_cold, since the stages are fastest at high supply and cold.
-The latch was slow there because its inputs sat far below vcm. The adder's top plates were reset to vcm in p2
+The latch is slow there because its inputs sit far below vcm. The adder's top plates are reset to vcm in p2
 and float in p1. As p1 falls, p1b has already turned the input switches' PMOS off (p1b is one inverter ahead of
 p1 in the clock generator), so the NMOS channel charge, which grows with the supply, is left on the floating
-bottom plates and pulls both sums down. An exploration deck (the quantizer and the clock generator from a
-signoff run folder, x1 stepped from 1 to 100 mV) read the common mode 1 ns before pc's rise:
+bottom plates and pulls both sums down. An exploration deck outside the project (the quantizer and the clock
+generator from a signoff run folder, x1 stepped from 1 to 100 mV) read the common mode 1 ns before pc's rise:
 
 | Corner | Sums' common mode | x1 of 10 mV (11 to 14 mV at the latch) decided after pc's rise | pc high |
 |---|---|---|---|
@@ -28,7 +28,7 @@ signoff run folder, x1 stepped from 1 to 100 mV) read the common mode 1 ns befor
 | ss_high_cold | 0.42 V | not before pc fell (32 mV took 8.15 ns) | 8.8 ns |
 
 The kickback of the deciding latch pulled the sums a further 50 mV down. With slow transistors at -20 C the
-input pair at 0.37 to 0.42 V is nearly off.
+input pair at 0.42 V is nearly off.
 
 ## Attempts
 Each was judged first on the quantizer bench at the four corners and the three crossings at 1.32 V and -20 C
