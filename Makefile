@@ -3,8 +3,8 @@
 CONFIG := signoff/suwara.toml
 CONFIGS := signoff/suwara.toml signoff/integrator1.toml
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs,ss_high_cold,ss_high_cold_wcs,tt_high_cold
 HIGH_COLD_CORNERS := ss_high_cold,ss_high_cold_wcs,tt_high_cold
+CROSSING_CORNERS := ff_low_hot,ss_low_cold_bcs,ff_high_hot_wcs,tt_wcs,tt_bcs,$(HIGH_COLD_CORNERS)
 CROSSING_BENCHES := clockgen quantizer startup ota1 ota2 settle
 CROSSING_JOBS ?= 5
 BENCH ?= dc
@@ -53,7 +53,7 @@ signoff: layout
 
 # Shortest bench of each block at the crossings, and the long runs and the model where the latch's clock is
 # shortest, outside CI; results go to doc/crossings.md
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench"; \

@@ -208,5 +208,5 @@ groups and n+ on vdd around the PMOS groups.
 | stretch row cds_benefit | -0.8 to -1.3 dB against 10 dB |
 | long runs against a finer simulation | every run of the tighter check goes through, but the finer runs part from the deck's in the start cycles; see signoff/pending |
 | decision of a start cycle at slow_hot | a reltol 1e-4 run lost the decision of start cycle 1 at a latch input common mode of 0.25 V, so discard the start cycles as above |
-| comparator decision at 1.32 V and -20 C | with slow transistors the StrongARM does not decide within pc there, and with typical ones the smallest inputs decide late; see signoff/pending (latch-window) and doc/crossings.md |
+| comparator decision at 1.32 V and -20 C | with slow transistors the StrongARM does not decide within pc there, and with typical ones it does not decide 1 mV within pc; see signoff/pending (latch-window) and doc/crossings.md |
 | planted model fault of the OTA's cascode bias | does not fail the sndr row (77.87 dB at worst); a second model fault, Cs2 of two units, does (54.6 to 56.3 dB) |
