@@ -33,9 +33,9 @@ OFFSET_SIGMAS = 4
 CONFIG = ROOT / "signoff" / "suwara.toml"
 
 # First cycle whose decision is held to the sign of the adder's sum
-# In the first cycles the adder's common mode rises from 0 V (0.005 to 0.32 V in cycles 0 to 2), under the
-# range of the latch's input pair, which then follows its own offset and last state. From cycle 4 on it
-# sits at 0.39 V (fast_hot) to 0.52 V (slow corners). The start cycles are still held to the hold test.
+# In the first cycles the adder's common mode rises from 0 V (0.14 to 0.24 V in cycle 0 and 0.33 to 0.44 V in
+# cycle 1), where the latch's input pair is slow or off and follows its own offset and last state. From cycle
+# 4 on it sits at 0.53 V (fast_hot) to 0.55 V (slow corners). The start cycles are still held to the hold test.
 SIGN_FROM = 8
 
 RUSAGE = {

@@ -33,11 +33,11 @@ vtopn xota.topn xint1.xota.topn 0
 * Next stage: second integrator's sampling network with an ideal virtual ground
 xnext outp outn vcm vcmi vcmi vcmi vcm vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 int2_net
 
-* Adder share of x1 (8 of 13 of 0.3 pF), sampled in p1
-xaddp addp p1 outp 0 sg13_lv_nmos w=1.2u l=1u
-xaddpp addp p1b outp vdd sg13_lv_pmos w=1.2u l=1u
-xaddn addn p1 outn 0 sg13_lv_nmos w=1.2u l=1u
-xaddnp addn p1b outn vdd sg13_lv_pmos w=1.2u l=1u
+* Adder share of x1 (8 of 13 of 0.3 pF), sampled in p1 through switches of the quantizer's sizes
+xaddp addp p1 outp 0 sg13_lv_nmos w=0.6u l=0.5u
+xaddpp addp p1b outp vdd sg13_lv_pmos w=0.6u l=0.5u
+xaddn addn p1 outn 0 sg13_lv_nmos w=0.6u l=0.5u
+xaddnp addn p1b outn vdd sg13_lv_pmos w=0.6u l=0.5u
 xcaddp addp vcm cap_cmim w=11u l=11u
 xcaddn addn vcm cap_cmim w=11u l=11u
 * the adder's reset switches return the bottom plates to vcm in p2, as in the quantizer

@@ -25,11 +25,11 @@ cwtn xcmfb.tn 0 2f
 cwbp xcmfb.bp 0 2f
 cwbn xcmfb.bn 0 2f
 
-* Next stage: adder share of x2 (4 of 13 of 0.3 pF), sampled in p1
-xaddp addp p1 outp 0 sg13_lv_nmos w=0.6u l=1u
-xaddpp addp p1b outp vdd sg13_lv_pmos w=0.6u l=1u
-xaddn addn p1 outn 0 sg13_lv_nmos w=0.6u l=1u
-xaddnp addn p1b outn vdd sg13_lv_pmos w=0.6u l=1u
+* Next stage: adder share of x2 (4 of 13 of 0.3 pF), sampled in p1 through switches of the quantizer's sizes
+xaddp addp p1 outp 0 sg13_lv_nmos w=0.3u l=0.5u
+xaddpp addp p1b outp vdd sg13_lv_pmos w=0.3u l=0.5u
+xaddn addn p1 outn 0 sg13_lv_nmos w=0.3u l=0.5u
+xaddnp addn p1b outn vdd sg13_lv_pmos w=0.3u l=0.5u
 xcaddp addp vcm cap_cmim w=7.2u l=7.2u
 xcaddn addn vcm cap_cmim w=7.2u l=7.2u
 * the adder's reset switches return the bottom plates to vcm in p2, as in the quantizer

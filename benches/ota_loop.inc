@@ -8,10 +8,13 @@
 .param on1={mode==2 ? 0 : vdd} off1={mode==1 ? vdd : 0}
 .param on2={mode==1 ? 0 : vdd} off2={mode==2 ? vdd : 0}
 .param hidn={mode==0 ? vdd : 0}
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000 gminsteps=50 srcsteps=50
 * rshunt: 1 TOhm from every node to ground. At slow_cold Newton's method found no operating point of
 * the held phases without it, even from the guesses below. It is 60 times under the admittance of
 * 1 pF at 10 Hz, and far under every other one above that.
+* itl1, gminsteps, srcsteps: more Newton iterations and finer gmin and source steps for the operating
+* point of the held phases, which leave every tolerance as it is. With ngspice's defaults the held p2
+* found no operating point at ss, 1.32 V, -20 C with worst-case passives (ota1 bench).
 
 * Operating-point guesses for the held phases, taken from the end of the clocked run
 * From all nodes at 0 V, Newton's method finds no operating point for the held phases: the beta

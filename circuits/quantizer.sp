@@ -35,22 +35,25 @@ Xcnx23 sumn bx2n cap_cmim w=3.6u l=3.6u
 Xcnx24 sumn bx2n cap_cmim w=3.6u l=3.6u
 
 * input switches, closed in p1
-* Switch width follows the capacitor of each input (0.15 um a unit), so every input sees the same time
-* constant and the same share of turn-off charge, and the 1 : 8 : 4 weights hold through isolation.
-* L = 1 um lowers VT to about 0.4 V at slow_cold, so the gate conducts over 0.35 to 0.85 V at 1.08 V.
-* NMOS and PMOS are equal so that their clock feedthrough cancels.
-XMsupn vinp p1 bup vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMsupp vinp p1b bup vdd sg13_lv_pmos w=0.15u l=1u ng=1
-XMsunn vinn p1 bun vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMsunp vinn p1b bun vdd sg13_lv_pmos w=0.15u l=1u ng=1
-XMsx1pn x1p p1 bx1p vss sg13_lv_nmos w=1.2u l=1u ng=1
-XMsx1pp x1p p1b bx1p vdd sg13_lv_pmos w=1.2u l=1u ng=1
-XMsx1nn x1n p1 bx1n vss sg13_lv_nmos w=1.2u l=1u ng=1
-XMsx1np x1n p1b bx1n vdd sg13_lv_pmos w=1.2u l=1u ng=1
-XMsx2pn x2p p1 bx2p vss sg13_lv_nmos w=0.6u l=1u ng=1
-XMsx2pp x2p p1b bx2p vdd sg13_lv_pmos w=0.6u l=1u ng=1
-XMsx2nn x2n p1 bx2n vss sg13_lv_nmos w=0.6u l=1u ng=1
-XMsx2np x2n p1b bx2n vdd sg13_lv_pmos w=0.6u l=1u ng=1
+* p1b turns the PMOS off one inverter before p1 turns the NMOS off, so the NMOS channel charge, which
+* grows with the supply, stays on the floating bottom plates and pulls both sums down. L = 0.5 um and
+* half the width per unit (0.075 um) keep that charge at a quarter: in the dc runs the latch input's
+* common mode sits at 0.55 to 0.57 V, and at ss, 1.32 V and -20 C the input pair is still on.
+* u's switch stays at the least width, 0.15 um for its one unit, so it carries twice the share of the
+* others and u's weight moves against x1's and x2's; the model takes the weights from the quantizer's
+* cases. NMOS and PMOS are equal so that their clock feedthrough cancels.
+XMsupn vinp p1 bup vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMsupp vinp p1b bup vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMsunn vinn p1 bun vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMsunp vinn p1b bun vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMsx1pn x1p p1 bx1p vss sg13_lv_nmos w=0.6u l=0.5u ng=1
+XMsx1pp x1p p1b bx1p vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+XMsx1nn x1n p1 bx1n vss sg13_lv_nmos w=0.6u l=0.5u ng=1
+XMsx1np x1n p1b bx1n vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+XMsx2pn x2p p1 bx2p vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMsx2pp x2p p1b bx2p vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMsx2nn x2n p1 bx2n vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMsx2np x2n p1b bx2n vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * reset switches to vcm, closed in p2
 XMrupn vcm p2 bup vss sg13_lv_nmos w=0.15u l=1u ng=1
@@ -72,17 +75,19 @@ XMrnp vcm p2b sumn vdd sg13_lv_pmos w=0.5u l=1u ng=1
 
 * StrongARM latch, reset while pc is low
 * L = 0.5 um on the input pair puts it in moderate inversion at 0.6 V and slow_cold (gm/ID about 8).
+* W = 4 um gives it the gm to decide 1 mV within pc's 8.8 ns at ss, 1.32 V and -20 C, and with the
+* cross-coupled devices at 1 x 0.26 um it keeps the offset spread within the quantizer rows' bound.
 * The tail is long and the tail node carries a MIM unit. With a short tail the node fell by
 * several volts in the first Newton iterate of a pc edge, the cross-coupled pair carried the
 * overshoot out to hundreds of volts, and the run ended in NaN (see doc/notes).
 XMtail tail pc vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 Xctail tail vss cap_cmim w=3.6u l=3.6u
-XMinp xp sump tail vss sg13_lv_nmos w=1u l=0.5u ng=1
-XMinn xn sumn tail vss sg13_lv_nmos w=1u l=0.5u ng=1
-XMnp outp outn xp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMnn outn outp xn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpp outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMpn outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMinp xp sump tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMinn xn sumn tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMnp outp outn xp vss sg13_lv_nmos w=1u l=0.26u ng=1
+XMnn outn outp xn vss sg13_lv_nmos w=1u l=0.26u ng=1
+XMpp outp outn vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
+XMpn outn outp vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
 XMrop outp pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMron outn pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * xp and xn reset three times faster than the outputs. When pc fell, the loser's output rose and

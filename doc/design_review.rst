@@ -161,8 +161,8 @@ A second reading of the plan found three more cases. None was simulated at the t
      - serious
      - The settle bench prints the hold slope error and the residual ratio, held by project rows at every corner.
        The model must take both measured values, not assume them.
-     - rows hold_slope and cds_residual; the model bench takes the hold slope, hold offset and CDS gain from its own walk
-       of the first integrator.
+     - rows hold_slope and cds_residual; the model bench takes the hold slope, the hold's share of the last step and
+       its offset from its own walk and charge run of the first integrator, and the CDS gain from the walk.
    * - S2
      - The agreement row depends on the loop's starting state: from x2 = +1.25 mV and -1.25 mV the ideal loop settles
        into two 16-cycle patterns whose x1 RMS differ by 14 to 17%.
@@ -395,8 +395,7 @@ with the layout's matching.
        settle decks).
      - rows settle, hold_slope and cds_residual in CI (signoff/suwara.toml and signoff/integrator1.toml).
    * - C1
-     - At ss, 1.32 V and -20 C the adder's switch charge pulls the latch input to 0.42 V, and the StrongARM
-       decides nothing within pc.
+     - At ss, 1.32 V, -20 C switch charge pulled the latch input to 0.42 V; the StrongARM missed pc.
      - serious
-     - None landed; five attempts recorded.
-     - quantizer_pc_margin at the crossings of 1.32 V and -20 C; latch-window in signoff/pending.
+     - Switches at a quarter of the charge, larger latch; model hold takes the step's share.
+     - quantizer_pc_margin, dc decisions at the high-cold crossings.

@@ -38,6 +38,7 @@ def block_parameters(folder, with_noise=True, with_quantizer=None):
     found = parameters.Parameters(corner=os.environ.get("SIGNOFF_CORNER", "unknown"))
     found.vref = corner_value("vrefp") - corner_value("vrefn")
     take(found, {**extract.integrator1(walk1 / "integrator1_walk.txt"), **extract.integrator2(walk2 / "integrator2_walk.txt")})
+    take(found, extract.hold_terms(walk1 / "integrator1_walk.txt", charge1 / "integrator1_charge.txt"))
     take(found, extract.first_charge(charge1 / "integrator1_charge.txt", found))
     take(found, extract.second_charge(walk2 / "integrator2_walk.txt", found))
     if with_quantizer is None:

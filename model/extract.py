@@ -81,7 +81,7 @@ def settling_error(time, x1, start, end, step, band=1e-3):
 
 
 def integrator1(path):
-    """OTA1 curve, hold, CDS gain and settling from the first integrator's walk."""
+    """OTA1 curve, CDS gain and settling from the first integrator's walk."""
     time, waves = measure.read_wrdata(path, measure.SETTLE_COLUMNS)
     ends1, ends2 = phase_ends(time, waves)
     x1 = waves["x1"]
@@ -89,15 +89,11 @@ def integrator1(path):
     n2 = measure.at(time, waves["nres"], ends2)
     x2res = measure.at(time, waves["xres"], ends2)
     n1 = measure.at(time, waves["nres"], ends1)
-    held = measure.at(time, x1, ends1)
     walk = np.arange(len(ends2))[WALK1]
     if len(walk) < 10:
         raise MeasureError(f"only {len(walk)} cycles of the walk in the run")
 
     outputs, inputs = ota_curve(out2[walk], n2[walk])
-
-    # Held output of p1 k+1 against the output at the end of p2 k
-    slope, offset = np.polyfit(out2[walk[:-1]], held[walk[:-1] + 1], 1)
 
     # X at the end of p2 against the change of N since p1
     change = n2[walk] - n1[walk]
@@ -110,11 +106,38 @@ def integrator1(path):
     error, tau = settling_error(time, x1, start, ends2[-1], settle["step_mv"] * 1e-3)
     return {
         "ota1_out": outputs, "ota1_in": inputs,
-        "hold_slope": float(slope), "hold_offset": float(offset),
         "cds_gain": cds_gain, "settling_error": error,
         "notes": {"settling_us": settle["settling_us"], "settling_tau_ns": tau * 1e9, "step_mv": settle["step_mv"],
                   "cds_residual_ratio": settle["cds_residual_ratio"]},
     }
+
+
+def hold_terms(walk_path, charge_path):
+    """Held p1 output against the output at the end of the p2 before and the step that p2 took, from the
+    first integrator's walk and its run back and forth about one level together.
+
+    Each held output of p1 k+1 is fitted as hold_slope x1(k) + hold_step (x1(k) - x1(k-1)) + hold_offset,
+    over the cycles that the walk's curve and the charge fit use. The walk's steps are all alike, so alone
+    it can't tell the step's share from an offset; the charge run's steps alternate in sign, but its x1
+    keeps to two levels, so alone it can't tell the step's share from the slope."""
+    rows = []
+    for path, names, cycles_of in ((walk_path, measure.SETTLE_COLUMNS, WALK1), (charge_path, ["x1", "p1e", "p2", "p2e"], CHARGE1)):
+        time, waves = measure.read_wrdata(path, names)
+        ends1, ends2 = phase_ends(time, waves)
+        out2, held = measure.at(time, waves["x1"], ends2), measure.at(time, waves["x1"], ends1)
+        cycles = np.arange(len(ends2))[cycles_of]
+        cycles = cycles[(cycles >= 1) & (cycles + 1 < len(ends2))]
+        if len(cycles) < 5:
+            raise MeasureError(f"{path}: only {len(cycles)} held samples")
+        rows.append(np.column_stack([out2[cycles], out2[cycles] - out2[cycles - 1], np.ones(len(cycles)), held[cycles + 1]]))
+    rows = np.vstack(rows)
+    design, held = rows[:, :3], rows[:, 3]
+    if np.linalg.matrix_rank(design / np.maximum(np.max(np.abs(design), axis=0), 1e-12), tol=1e-3) < 3:
+        raise MeasureError("the held samples can't tell the hold's slope, step and offset apart")
+    (slope, step, offset), *_ = np.linalg.lstsq(design, held, rcond=None)
+    spread = float(np.std(held - design @ np.array([slope, step, offset])))
+    return {"hold_slope": float(slope), "hold_step": float(step), "hold_offset": float(offset),
+            "notes": {"hold_fit_residual_uv": spread * 1e6}}
 
 
 def integrator2(path):

@@ -7,6 +7,11 @@ Voltages are differential. With b1 = Cs1/Cf1 and b2 = Cs2/Cf2:
     y(k)    = u(k) + (2/b1) x1(k) + (1/(b1 b2)) x2(k)
     v(k)    = sign(y(k))
 
+In p1 the holding CDS holds x1(k) less a share of the step that its p2 took, which the adder and Cs2
+sample:
+
+    held(k) = hold_slope x1(k) + hold_step (x1(k) - x1(k-1)) + hold_offset
+
 Each OTA leaves an input error g(out) that its DC curve gives. The phases of the first integrator
 are written out below in charge terms, for the holding CDS and for a plain integrator.
 
@@ -125,23 +130,30 @@ class FirstIntegrator:
         self.out = float(out)
         self.state = self.out
         self.stored = 0.0
+        # The output at the p2 before, from which the held output takes the last step
+        self.previous = self.out if before is None else float(before)
         # The output at the end of a p2 differs from Cf1's charge by c (g(out) - g(held)) of the held
-        # output before it, which the output of the p2 before gives
+        # output before it, which the output of the p2 before gives; the step before that one is not
+        # known, so its share of the hold is left out (about 6 % of a step moves OTA1's error, and so
+        # the start, by microvolts)
         if before is not None and mode == HOLDING:
             held = p.hold_slope * float(before) + p.hold_offset
             self.state = self.out - self.c * (self.ota(self.out) - self.ota(held))
 
     def hold(self):
-        """p1: the output is held at x1(k), and the OTA input error is stored on Ccds."""
+        """p1: the output is held at x1(k), less a share of the step that p2 took, and the OTA input
+        error is stored on Ccds."""
         if self.mode != HOLDING:
             return self.out
-        held = self.p.hold_slope * self.out + self.p.hold_offset
+        p = self.p
+        held = p.hold_slope * self.out + p.hold_step * (self.out - self.previous) + p.hold_offset
         self.stored = self.ota(held)
         return held
 
     def dump(self, step):
         """p2: Cs1 moves by step (u(k) - v(k) vref as sampled) and dumps into Cf1 at X."""
         p, ota, a, c = self.p, self.ota, self.a, self.c
+        self.previous = self.out
         charge = self.transfer * p.gain1 * self.b1 * step + p.injection1
         if self.mode == HOLDING:
             self.out = settle(self.state + charge - (a + c) * self.stored, a + c, ota)

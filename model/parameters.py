@@ -32,8 +32,10 @@ class Parameters:
     ota2_out: list = field(default_factory=list)
     ota2_in: list = field(default_factory=list)
 
-    # Held p1 output against the p2 output before it: held = hold_slope * output + hold_offset
+    # Held p1 output against the p2 output before it and the step that p2 took:
+    # held = hold_slope * x1(k) + hold_step * (x1(k) - x1(k-1)) + hold_offset
     hold_slope: float = 1.0
+    hold_step: float = 0.0
     hold_offset: float = 0.0
 
     # Residual at X at the end of p2 over the change of the OTA input error since p1
@@ -119,6 +121,8 @@ def check(parameters):
     for name in ("cs1", "cf1", "ccds", "cs2", "cf2", "vref"):
         if getattr(parameters, name) <= 0:
             raise ParameterError(f"{name} must be positive")
+    if abs(parameters.hold_slope - 1) > 0.5 or abs(parameters.hold_step) > 0.5:
+        raise ParameterError(f"a hold slope of {parameters.hold_slope} or a hold step of {parameters.hold_step} is out of range")
     if not 0 <= parameters.settling_error < 0.5:
         raise ParameterError(f"settling_error of {parameters.settling_error} is out of range")
     if parameters.cds_gain <= 0 or parameters.noise_rms < 0 or parameters.noise_plain_rms < 0:

@@ -34,6 +34,13 @@ NEAR_TIE_SUM = 2e-3
 NEAR_TIE_Y = 12e-3
 
 
+def case_parameters(case, name):
+    """The block parameters that a recorded near-tie case holds. The cases were written before the model
+    took the share of the last step out of the held output, and their hold_slope and hold_offset come from
+    the walk alone, so the step's share (hold_step) is zero for them, as in the model that they record."""
+    return parameters.from_table({"hold_step": 0.0, **case["parameters"]}, name)
+
+
 def ideal_sndr(level_dbfs=-6.0, osr=128, mode=loop.HOLDING, found=None):
     found = found or Parameters()
     inputs = loop.tone(found, level_dbfs, TONE_BIN, LEAD + POINTS, POINTS)
@@ -189,6 +196,17 @@ class HoldingCds(unittest.TestCase):
         self.assertLess(ideal_sndr(found=nonlinear_ota(3), mode=loop.PLAIN),
                         ideal_sndr(found=nonlinear_ota(1000), mode=loop.PLAIN) - 6)
 
+    def test_hold_takes_a_share_of_the_step(self):
+        print("model: the held output leaves out hold_step of the step that p2 took")
+        found = Parameters(hold_slope=0.99, hold_step=-0.06, hold_offset=1e-4)
+        first = loop.FirstIntegrator(found, loop.HOLDING, 0.1, before=0.02)
+        self.assertAlmostEqual(first.hold(), 0.99 * 0.1 - 0.06 * 0.08 + 1e-4, places=12)
+        out = first.dump(-0.5)
+        self.assertAlmostEqual(first.hold(), 0.99 * out - 0.06 * (out - 0.1) + 1e-4, places=12)
+        # A plain integrator has no hold
+        plain = loop.FirstIntegrator(found, loop.PLAIN, 0.1, before=0.02)
+        self.assertEqual(plain.hold(), 0.1)
+
     def test_restart_from_two_outputs(self):
         print("model: restarted from x1 and x2 and the x1 before, the holding CDS goes on as it was")
         found = nonlinear_ota(3)
@@ -219,7 +237,7 @@ class NearTies(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.case = json.loads(NEAR_TIES_TT.read_text())
-        cls.found = parameters.from_table(cls.case["parameters"], NEAR_TIES_TT.name)
+        cls.found = case_parameters(cls.case, NEAR_TIES_TT.name)
 
     def near_ties(self, dcin):
         run = next(run for run in self.case["runs"] if abs(run["dcin"] - dcin) < 1e-3)
@@ -281,7 +299,7 @@ class NearTiesGrid(NearTies):
     @classmethod
     def setUpClass(cls):
         cls.case = json.loads(NEAR_TIES_TT_GRID.read_text())
-        cls.found = parameters.from_table(cls.case["parameters"], NEAR_TIES_TT_GRID.name)
+        cls.found = case_parameters(cls.case, NEAR_TIES_TT_GRID.name)
 
 
 class Spectrum(unittest.TestCase):
@@ -470,6 +488,32 @@ class Extraction(unittest.TestCase):
         found = extract.first_charge(path, Parameters())
         self.assertAlmostEqual(found["gain1"], 0.998, places=6)
         self.assertAlmostEqual(found["injection1"], -3e-6, places=9)
+
+    def test_hold_terms(self):
+        print("extract: the hold's slope, share of the last step and offset from the walk and the charge run")
+        slope, step, offset = 0.996, -0.06, 0.2e-3
+
+        def held(outputs):
+            outputs = np.asarray(outputs)
+            last = np.concatenate([[outputs[0]], outputs[:-1]])
+            values = slope * outputs + step * (outputs - last) + offset
+            # the held output of p1 k is that of the output at the end of p2 k - 1
+            return np.concatenate([[values[0]], values[:-1]])
+
+        folder = Path(tempfile.mkdtemp())
+        walk = 0.3 - 0.025 * np.arange(34)
+        phased_run(folder / "walk.txt", ["x1", "xres", "nres"], [[x, 0, 0] for x in walk], [[x, 0, 0] for x in held(walk)])
+        charge = 0.05 + 0.0625 * np.array(extract.CHARGE1_BITS + [1])
+        phased_run(folder / "charge.txt", ["x1"], [[x] for x in charge], [[x] for x in held(charge)])
+        found = extract.hold_terms(folder / "walk.txt", folder / "charge.txt")
+        self.assertAlmostEqual(found["hold_slope"], slope, places=6)
+        self.assertAlmostEqual(found["hold_step"], step, places=6)
+        self.assertAlmostEqual(found["hold_offset"], offset, places=9)
+        # The walk alone, in the place of both, can't tell the step's share from the offset
+        with self.assertRaises(extract.MeasureError):
+            extract.hold_terms(folder / "walk.txt", folder / "walk.txt")
+        with self.assertRaises(extract.MeasureError):
+            extract.hold_terms(folder / "walk.txt", folder / "none.txt")
 
     def test_second_charge(self):
         print("extract: the second integrator's charge gain, injection and summing-node capacitances from its walk")

@@ -5,7 +5,9 @@ Suwara model block: first integrator stepped back and forth about one level
 * size of a step against b1 vref is the charge gain, each apart from the OTA's error, which is the same
 * at every visit of a level. On the first walk, whose x1 falls by the same step in every cycle, the two
 * are not told apart from an error that grows with x1. The outputs' common mode and vcmi settle over the
-* first 16 cycles, and x1 drifts with them, so the fit takes the 16 cycles after.
+* first 16 cycles, and x1 drifts with them, so the fit takes the 16 cycles after. Its steps of either sign
+* also give the share of the last step that the held output of p1 leaves out, which the walk's steps,
+* all alike, can't tell from an offset.
 .include ../../circuits/integrator1.sp
 
 .param tclk=3.90625u gap=20n early=10n

@@ -72,9 +72,10 @@ int2_cs2_doubled (Cs2 of two units, as for the textbook loop's second coefficien
 row, 77.87 dB at worst (slow_cold), since it moves the model's offset, which the SNDR leaves out; it is a listed miss
 in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 12,570 s of CPU in 30.8 minutes on eight
 cores ("AMD EPYC"), over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The crossings
-are recorded in doc/crossings.md. At slow transistors, 1.32 V and -20 C the StrongARM does not decide within pc, so
-the quantizer bench's pc margin and the dc runs' decisions miss there; that case and the ota1 bench's missing
-operating point there are open in signoff/pending (latch-window, ota1-high-cold).
+are recorded in doc/crossings.md. At 1.32 V and -20 C, where pc is high for the shortest time, the StrongARM decides
+within it (pc margin 2.96 ns at worst, slow transistors and worst-case passives), and the dc runs there make no wrong
+decision but one in start cycle 1 at typical transistors and +0.25 FS (start-up-decision in signoff/pending); the
+model gives 79.4 to 79.6 dB SNDR there.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`, which CI prints.
 

@@ -27,8 +27,11 @@ crossings/integrator1_bias.toml. Logs and tables go to build/crossings.
 ## Results
 
 Figures from `make crossings CROSSING_JOBS=1` on 2026-12-23 at commit b57013a, read from the
-values.csv of each bench. The first integrator is its extracted netlist in ota1 and settle, and
-every other leaf is its schematic. Every row is met at every crossing.
+values.csv of each bench, except the quantizer, ota1 and ota2 rows, which are from `signoff sim
+crossings/crossings.toml` of those benches on the working copy of the commit that mends the latch
+(section below), 2026-12-26, read from values.csv and the ota1 post-processing logs. The first
+integrator is its extracted netlist in ota1 and settle, and every other leaf is its schematic. Every
+row is met at every crossing.
 
 | Row | Limit | ff_low_hot | ss_low_cold_bcs | ff_high_hot_wcs | tt_wcs | tt_bcs |
 |---|---|---|---|---|---|---|
@@ -38,30 +41,32 @@ every other leaf is its schematic. Every row is met at every crossing.
 | clock_pc_after_p2 (ns) | at least 0 | 0.205 | 0.390 | 0.136 | 0.217 | 0.217 |
 | clock_current (uA) | at most 1 | 0.699 | 0.559 | 0.877 | 0.640 | 0.640 |
 | quantizer_decisions (cases) | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| quantizer_timing (ns) | at least 0 | 10.4 | 7.60 | 6.48 | 6.90 | 6.96 |
-| quantizer_current (uA) | at most 0.5 | 0.078 | 0.040 | 0.107 | 0.051 | 0.050 |
+| quantizer_timing (ns) | at least 0 | 9.03 | 6.47 | 6.71 | 6.22 | 6.28 |
+| quantizer_pc_margin (ns) | at least 0 | 9.22 | 6.84 | 6.83 | 6.43 | 6.49 |
+| quantizer_current (uA) | at most 0.5 | 0.094 | 0.055 | 0.116 | 0.068 | 0.067 |
 | startup (%) | at most 5 | 0 | 0 | 0 | 0 | 0 |
-| ota1_gain (dB) | at least 35 | 48.0 | 39.3 | 48.0 | 48.6 | 47.0 |
-| ota1_pm (deg) | at least 60 | 90.0 | 90.6 | 89.7 | 90.0 | 89.8 |
-| ota1_cm_pm (deg) | at least 45 | 90.6 | 91.2 | 90.0 | 90.4 | 90.3 |
-| ota2_pm (deg) | at least 60 | 87.9 | 87.8 | 87.6 | 87.7 | 87.3 |
-| ota2_cm_pm (deg) | at least 45 | 84.4 | 86.3 | 83.7 | 84.6 | 84.1 |
+| ota1_gain (dB) | at least 35 | 47.9 | 39.9 | 48.0 | 48.5 | 46.6 |
+| ota1_pm (deg) | at least 60 | 89.3 | 90.3 | 89.1 | 89.4 | 89.2 |
+| ota1_cm_pm (deg) | at least 45 | 88.6 | 87.5 | 88.2 | 88.5 | 88.0 |
+| ota2_pm (deg) | at least 60 | 89.4 | 89.8 | 88.8 | 89.0 | 88.6 |
+| ota2_cm_pm (deg) | at least 45 | 82.6 | 85.5 | 82.3 | 83.6 | 82.7 |
 | settle (us) | at most 1.6 | 0.882 | 0.959 | 0.956 | 1.103 | 0.797 |
 | hold_slope (%) | at most 1 | 0.375 | 0.317 | 0.356 | 0.331 | 0.347 |
 | cds_residual | at most 0.2 | 0.185 | 0.180 | 0.136 | 0.130 | 0.142 |
 
 The clock generator holds no passives, so its figures at tt_wcs and tt_bcs are the same, and at
 ff_high_hot_wcs they are those of fast_hot. The closest margins are the first OTA's gain at
-ss_low_cold_bcs (4.3 dB above its limit) and the CDS residual at ff_low_hot (0.185 against 0.2).
+ss_low_cold_bcs (4.9 dB above its limit) and the CDS residual at ff_low_hot (0.185 against 0.2).
 
 ## High supply and cold
 
 At 1.32 V and -20 C the delay line is at its fastest, so pc is high for the shortest time, 8.1 to 8.8 ns. The
 three crossings there were added later than the five above, and `make crossings` also runs the dc bench (both
-inputs) and the model bench at them. Figures from `signoff sim crossings/crossings.toml` of the benches below on
-commit d94882f with these corners and their step grids added, 2026-12-26 (the circuits of that commit), read from
-values.csv and the run logs. The first integrator is its extracted netlist in ota1, settle and dc. The model
-bench was not run at these crossings for this table.
+inputs) and the model bench at them. Figures from `signoff sim crossings/crossings.toml` of the benches below on the
+working copy of the commit that mends the latch, 2026-12-26, read from values.csv, the ota1 post-processing logs and
+the dc runs' logs; the settle, hold_slope and cds_residual rows are from the same command's settle bench on commit
+d94882f the same day, whose first integrator and bias that commit leaves as they are. The first integrator is its
+extracted netlist in ota1, settle, model and dc.
 
 | Row | Limit | ss_high_cold | ss_high_cold_wcs | tt_high_cold |
 |---|---|---|---|---|
@@ -70,31 +75,36 @@ bench was not run at these crossings for this table.
 | clock_pc_after_p1 (ns) | at least 1 | 2.38 | 2.38 | 2.21 |
 | clock_pc_after_p2 (ns) | at least 0 | 0.218 | 0.218 | 0.173 |
 | clock_current (uA) | at most 1 | 0.693 | 0.693 | 0.706 |
-| quantizer_decisions (cases) | at most 0 | no figure | no figure | 6 |
-| quantizer_pc_margin (ns) | at least 0 | no figure | no figure | -23,437 |
-| startup (%) | at most 5 | 0 | 0 | 0 |
-| ota1_gain, ota1_pm, ota1_cm_pm | | no figure | no figure | see below |
-| ota2_pm (deg) | at least 60 | 88.1 | 88.2 | 88.0 |
-| ota2_cm_pm (deg) | at least 45 | 83.6 | 84.0 | 83.0 |
+| quantizer_decisions (cases) | at most 0 | 0 | 0 | 0 |
+| quantizer_timing (ns) | at least 0 | 2.77 | 2.76 | 3.69 |
+| quantizer_pc_margin (ns) | at least 0 | 2.97 | 2.96 | 3.86 |
+| quantizer_current (uA) | at most 0.5 | 0.067 | 0.068 | 0.072 |
+| startup (%) | at most 5 | 0 | 0 | 0.00001 |
+| ota1_gain (dB) | at least 35 | 40.4 | 42.0 | 47.7 |
+| ota1_pm, ota1_cm_pm (deg) | at least 60, 45 | 89.3, 88.4 | 89.4, 88.6 | 89.1, 88.3 |
+| ota2_pm (deg) | at least 60 | 88.1 | 88.3 | 88.0 |
+| ota2_cm_pm (deg) | at least 45 | 83.6 | 84.0 | 82.9 |
 | settle (us) | at most 1.6 | 1.040 | 1.221 | 0.982 |
 | hold_slope (%) | at most 1 | 0.298 | 0.288 | 0.284 |
 | cds_residual | at most 0.2 | 0.163 | 0.163 | 0.163 |
-| decisions, dc runs at +0.25 and -0.25 FS (cycles) | at most 0 | no figure (84 and 59) | no figure (80 and 53) | 2 and 2 |
+| dc, bitstream mean error at +0.25 and -0.25 FS (FS) | at most 0.03 | 0.00031, 0.00004 | 0.00039, 0.00010 | 0.00007, 0.00013 |
+| decisions at +0.25 and -0.25 FS (cycles) | at most 0 | 0, 0 | 0, 0 | 1, 0 |
+| agreement at +0.25 and -0.25 FS (%) | at most 10 | 5.66, 0.86 | 0.30, 3.30 | 1.32, 0.11 |
+| sndr (dB) | at least 74 | 79.4 | 79.6 | 79.5 |
 
-The StrongARM does not decide within pc there. At ss_high_cold the quantizer bench found no decision in any
-case, so none of its measures has a figure, and at tt_high_cold pc was high for 8.09 ns while the 1 mV cases
-decided only in a later cycle (the pc margin's -23,437 ns). In the dc runs at tt_high_cold the store let go of
-an undecided latch in 2 cycles of each run. At ss_high_cold and ss_high_cold_wcs the dc bench gave no figure,
-since the model's quantizer deck found a decision against its input; the figures in parentheses are the dc
-bench's decision measure (benches/measure.py, 2 mV threshold) run by hand on those runs' records, in which the
-latch input's common mode fell to 0.29 V. doc/notes (common mode of the latch's input) gives the cause
-and the attempts, and signoff/pending lists the case (latch-window).
+The StrongARM decides within pc there: the latest decision of the quantizer bench, 1 mV cases included, comes
+2.96 ns before pc falls at ss_high_cold_wcs, and in the dc runs the sums' common mode stays at 0.52 V or more from
+cycle 8 on. The one wrong decision, at tt_high_cold +0.25 FS, is start cycle 1, whose common mode was still 0.39 V
+as pc rose: the case of start-up-decision in signoff/pending (doc/notes, common mode of the latch's input). The
+first integrator's RMS output over the dc runs' window is 84 to 91 mV at ss_high_cold(_wcs), as at the locked
+corners. The model takes the quantizer from its ties deck, with no decision time, and the dc runs show no dead band
+in its place, so its SNDR here is the loop's as far as the model goes.
 
-The ota1 bench finds no operating point at ss_high_cold and ss_high_cold_wcs (gmin and source stepping fail,
-with ngspice's trouble at the bench's common-mode probe), so its rows have no figure there. At tt_high_cold its
-post-processing log gives 47.7 dB of gain and 89.1 and 88.3 deg of differential and common-mode phase margin,
-which signoff does not judge while two of the three corners have no figure. The case is listed in
-signoff/pending (ota1-high-cold) and has not been looked into yet.
+The ota1 bench, and with it the model bench's noise deck, found no operating point of a held phase at ss_high_cold
+and ss_high_cold_wcs with ngspice's default Newton iterations and stepping; the benches now allow more of both
+(doc/notes, the OTA benches' operating point), which changes no tolerance and no figure where one was found before.
+Every row of the table has a figure at the three crossings, and each is met but the decisions of start cycle 1 at
+tt_high_cold +0.25 FS.
 
 ## First integrator alone at 0.7 and 1.3 times its bias
 

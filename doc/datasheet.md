@@ -54,7 +54,8 @@ slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C,
 
 The loop is the feedforward form of MOD2 with delaying integrators, b1 = 1/4 and b2 = 1, so the adder weights
 u : x1 : x2 are 1 : 8 : 4 and the noise transfer function is (1 - z^-1)^2. In p1 the first integrator holds its output
-at x1(k) and stores its OTA's input error on Ccds while Cs1 samples the input. In p2, Cs1 moves to the reference that
+at x1(k), less 5 to 6 % of the step that its p2 took, and stores its OTA's input error on Ccds while Cs1 samples the
+input. In p2, Cs1 moves to the reference that
 the decision v(k) selects and dumps into Cf1, and the stored error cancels most of the new one at the summing node.
 The comparator decides on the falling edge of p1, within the non-overlap gap of about 13 ns.
 
@@ -207,6 +208,5 @@ groups and n+ on vdd around the PMOS groups.
 | settling at 0.7 times the bias current | 1.38 us at slow_cold and 1.48 us at slow_hot, over the 1.3 us budget; the row's 1.6 us is met |
 | stretch row cds_benefit | -0.8 to -1.3 dB against 10 dB |
 | long runs against a finer simulation | every run of the tighter check goes through, but the finer runs part from the deck's in the start cycles; see signoff/pending |
-| decision of a start cycle at slow_hot | a reltol 1e-4 run lost the decision of start cycle 1 at a latch input common mode of 0.25 V, so discard the start cycles as above |
-| comparator decision at 1.32 V and -20 C | with slow transistors the StrongARM does not decide within pc there, and with typical ones it does not decide 1 mV within pc; see signoff/pending (latch-window) and doc/crossings.md |
+| decision of a start cycle | a reltol 1e-4 run at slow_hot lost the decision of start cycle 1 at a latch input common mode of 0.25 V, and the dc run at typical transistors, 1.32 V, -20 C and +0.25 FS lost start cycle 1 at 0.39 V, so discard the start cycles as above; see signoff/pending (start-up-decision) |
 | planted model fault of the OTA's cascode bias | does not fail the sndr row (77.87 dB at worst); a second model fault, Cs2 of two units, does (54.6 to 56.3 dB) |

@@ -24,7 +24,26 @@ with the CDS gain that the walk fits (1.51 to 1.60 on the extracted cell). Scali
 the fast_hot runs by a few percent either way but did not bring all of them within 5 % (OTA1's CDS gain 0 to 1.25,
 the hold slope fed into the integrator's state, the adder's x1 and x2 weights scaled by the ratios above).
 
-## State
-The row is met in the CI run that lands the redrawn layout (1.8 to 8.9 %). The model's first-integrator pole and
-the adder's view of x1 and x2 at the latch's instant are the next things to take from block simulations; until
-then fast_hot holds 1 to 2 % of margin.
+## Cause
+The held output of p1 leaves out a share of the step that its p2 took, which the model's hold did not carry. The
+dc runs of the latch mend (doc/notes, common mode of the latch's input, attempt 5), read through p1 at each corner,
+give the held x1 at 0.935 to 0.950 times x1 at the end of the p2 before in a fit on x1 alone, with 5 to 7 mV of
+scatter; a fit on x1 and the last step x1(k) - x1(k-1) leaves 0.1 mV, with 0.995 to 0.996 times x1 and -0.054 (tt)
+to -0.060 (fast_hot) times the step. A 64-cycle rerun of the fast_hot -0.25 FS deck at reltol 1e-4 with a 5 ns
+maximum step read the same hold (0.9332 against the deck's 0.9331 in the fit on x1), so it is the circuit's. The
+model's hold came from the first walk alone, whose steps are all -25 mV, so its fit took the step's share for an
+offset (hold_offset 1.2 to 1.5 mV, about 0.06 of 25 mV). The charge run's steps of either sign show it: at fast_hot
+-0.059 times the step, and the walk and the charge run together fit within 4 uV. In the charge run at fast_hot the
+hold has settled 300 ns into p1, so the share is charge that the OTA's input node holds when p1e joins Ch to it; in
+the gap before, with no feedback around OTA1, Cs1's bottom plates move by about 5 % of the reference as its
+switches open, and X and N follow by about 20 mV. How that charge comes to scale with the step was not worked out.
+The x1 update's pole term of the table above is not this hold: fitted the same way on the model's runs from the
+same starts, it reads +0.0052 to +0.0070 with the step's share and +0.0055 to +0.0076 without it, against -0.0006
+to -0.0049 for the transistors, and stays a difference between the two.
+
+## Fix
+The model's held output takes the step's share, held(k) = hold_slope x1(k) + hold_step (x1(k) - x1(k-1)) +
+hold_offset (model/loop.py), fitted over the walk and the charge run together (model/extract.py, hold terms).
+Re-read on the records of the eight dc runs of attempt 5, the agreement figures went from 0.2 to 10.4 % to 0.04 to
+7.8 %, and fast_hot from 7.4 and 10.4 % to 2.7 and 0.4 %; the model now reads over the transistors in some runs
+and under them in others. The figures of the dc runs that land the mend are in the latch note.

@@ -12,11 +12,12 @@ a decision against its input; the dc bench's decision measure, run by hand on th
 ## Cause
 pc is high from the comparator tap of the delay line to p2's rise, five slow stages: 8.1 to 8.8 ns at 1.32 V
 and -20 C, against 10.4 ns at tt and 11.7 ns at slow_cold, since the stages are fastest at high supply and cold.
-The latch is slow there because its inputs sit far below vcm. The adder's top plates are reset to vcm in p2
+The latch was slow there because its inputs sat far below vcm. The adder's top plates are reset to vcm in p2
 and float in p1. As p1 falls, p1b has already turned the input switches' PMOS off (p1b is one inverter ahead of
 p1 in the clock generator), so the NMOS channel charge, which grows with the supply, is left on the floating
-bottom plates and pulls both sums down. An exploration deck outside the project (the quantizer and the clock
-generator from a signoff run folder, x1 stepped from 1 to 100 mV) read the common mode 1 ns before pc's rise:
+bottom plates and pulled both sums down. An exploration deck outside the project (the quantizer and the clock
+generator from a signoff run folder, x1 stepped from 1 to 100 mV) read the common mode 1 ns before pc's rise,
+on the quantizer of commit d94882f:
 
 | Corner | Sums' common mode | x1 of 10 mV (11 to 14 mV at the latch) decided after pc's rise | pc high |
 |---|---|---|---|
@@ -28,7 +29,7 @@ generator from a signoff run folder, x1 stepped from 1 to 100 mV) read the commo
 | ss_high_cold | 0.42 V | not before pc fell (32 mV took 8.15 ns) | 8.8 ns |
 
 The kickback of the deciding latch pulled the sums a further 50 mV down. With slow transistors at -20 C the
-input pair at 0.42 V is nearly off.
+input pair at 0.42 V was nearly off.
 
 ## Attempts
 Each was judged first on the quantizer bench at the four corners and the three crossings at 1.32 V and -20 C
@@ -62,13 +63,27 @@ Each was judged first on the quantizer bench at the four corners and the three c
    0.2 to 7.4 % in seven of them but 10.38 % at fast_hot -0.25 FS. Not kept. Its dc runs at the crossings were
    not made.
 
-## State
-No mend has landed. The crossings at 1.32 V and -20 C stay in crossings/crossings.toml, and the quantizer bench's
-pc margin is the project row quantizer_pc_margin, met at the four locked corners and missed at those crossings
-(doc/crossings.md). Every mend above moves the fast_hot runs, where the model has read under the transistors in
-every run so far: 2.5 to 10.4 % in three CI runs (doc/notes, margin of the agreement row at fast_hot) and 7.4 to
-13.1 % with attempts 1, 2, 4 and 5. Attempts 1, 4 and 5 left the agreement row over 10 % at fast_hot -0.25 FS,
-attempt 2 met it there (9.13 %) but decided wrongly, and attempt 3 was not run in the loop. Scaling the model's
-x2 weight by the 1.03 to 1.07 that the loop's adder sees over x2 at the end of p2 (read from the dc runs of
-attempt 5) brought its fast_hot -0.25 FS run only to 9.9 %, so the model's reading at fast_hot needs its own
-mend. Attempt 5 is the candidate once that is done; the open item is latch-window in signoff/pending.
+## Mend
+Attempt 5 is the mend, with the model's hold mended first (doc/notes, margin of the agreement row at fast_hot): the
+held output of p1 leaves out 5 to 6 % of the step that its p2 took, which the model's hold now carries, and with it
+every agreement figure of attempt 5's dc runs is within 8 %. The input switches are at L 0.5 um and half the width
+per unit (u at its least width, 0.15 x 0.5 um), the latch's input pair at 4 x 0.5 um and its cross-coupled devices
+at 1 x 0.26 um (circuits/quantizer.sp). Figures from `signoff sim` on the working copy of that change, 2026-12-26
+(schematic leaves, the first integrator extracted):
+
+| Run | Result |
+|---|---|
+| quantizer bench, four locked corners and eight crossings | every row met; pc margin 2.96 ns (ss_high_cold_wcs), 2.97 ns (ss_high_cold), 3.86 ns (tt_high_cold), 6.43 to 10.70 ns elsewhere; valid 2.76 ns before p2 at ss_high_cold_wcs |
+| quantizer bench, eight mismatch samples at tt | offset spread 5.50 mV, one sigma |
+| dc bench, locked corners, both inputs | no wrong decision; agreement 0.04 to 7.82 % (slow_hot -0.25 FS), fast_hot 2.67 and 0.44 %; sums' common mode at least 0.547 V from cycle 8 |
+| dc bench at ss_high_cold, ss_high_cold_wcs, both inputs | no wrong decision; agreement 0.30 to 5.66 %; common mode at least 0.523 V; RMS x1 83.9 to 90.8 mV, against 162 and 173 mV before |
+| dc bench at tt_high_cold | no wrong decision at -0.25 FS; at +0.25 FS one, in start cycle 1 (below) |
+| model bench at ss_high_cold, ss_high_cold_wcs, tt_high_cold | sndr 79.4, 79.6 and 79.5 dB (at ss_high_cold_wcs once the OTA benches' operating point was mended: doc/notes, the OTA benches' operating point) |
+
+## What stays
+At tt_high_cold +0.25 FS the store missed the decision of start cycle 1. There the sums' common mode was 0.39 V as pc
+rose, still climbing from power-up with the integrators' outputs, and the latch's kickback took it to 0.24 V; with
+106 mV of sum the latch's set output had reached 0.8 V when pc fell, 8 ns after its rise, and the store did not take
+it. From cycle 2 on the common mode was 0.47 V and up and every decision was held. The larger input pair kicks back
+more than the old one (0.15 V against about 0.05 V). It is the start-up case of signoff/pending (start-up-decision),
+seen now at this crossing.
