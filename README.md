@@ -27,35 +27,35 @@ wire loads). The SNDR rows come from the behavioural model (model/), whose param
 corner and whose noise is an estimate from .noise. doc/datasheet.md gives every row at every corner, with the schematic
 and the extracted figure side by side, from the same runs as this table.
 
-The extracted figures are from `bash .ci/run` on a clean clone of commit 76365fb beside the locked limits, 2026-12-25,
+The extracted figures are from `bash .ci/run` on a clean clone of commit ada4523 beside the locked limits, 2026-12-26,
 which ran `signoff run` whole on signoff/suwara.toml (SIGNOFF OPEN: every row met, one model fault a listed miss in
 signoff/pending) and signoff/integrator1.toml (SIGNOFF PASS). The schematic figures are from `signoff sim` of the same
-source with integrator1 from its schematic, 2026-12-25 (the settle, ota1 and model benches; the long runs were not run
+source with integrator1 from its schematic, 2026-12-26 (the settle, ota1 and model benches; the long runs were not run
 on the schematic). Each is the worst over the four locked corners (tt, slow_cold, slow_hot, fast_hot) unless the row
 says otherwise.
 
 | Row | Limit | First integrator on its schematic | First integrator extracted | Status |
 |---|---|---|---|---|
-| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00041 FS | met |
-| dc, bitstream mean error | at most 0.03 FS | | 0.00041 FS (tt), all eight runs through 288 cycles | met |
-| dc_mismatch | at most 0.03 FS | | 0.00035 FS, all eight samples through | met |
+| function_tt, bitstream mean error at tt | at most 0.03 FS | | 0.00043 FS | met |
+| dc, bitstream mean error | at most 0.03 FS | | 0.00043 FS (tt), all eight runs through 288 cycles | met |
+| dc_mismatch | at most 0.03 FS | | 0.00024 FS, all eight samples through | met |
 | decisions, decisions_start (project rows) | 0 cycles | | 0 in every dc and dc_start run | met |
 | decisions_mismatch (project row) | 0 cycles | | 0 in every mismatch sample | met |
 | power | at most 25 uW | | 17.75 uW (tt) | met |
-| sndr (model) | at least 74 dB | 78.0 dB (fast_hot) | 78.3 dB (fast_hot) | met |
-| sndr_goal (model, stretch) | at least 77 dB | 78.0 dB | 78.3 dB | printed, met |
-| cds_benefit (model, stretch) | at least 10 dB | -1.3 dB (tt) | -1.3 dB (slow_cold) | printed, missed |
-| agreement | at most 10 % | | 8.9 % (fast_hot +0.25 FS), 1.8 % to 8.9 % over the eight runs | met |
+| sndr (model) | at least 74 dB | 77.9 dB (fast_hot) | 77.9 dB (fast_hot) | met |
+| sndr_goal (model, stretch) | at least 77 dB | 77.9 dB | 77.9 dB | printed, met |
+| cds_benefit (model, stretch) | at least 10 dB | -2.0 dB (slow_cold) | -1.6 dB (tt) | printed, missed |
+| agreement | at most 10 % | | 7.8 % (slow_hot -0.25 FS), 0.04 % to 7.8 % over the eight runs | met |
 | ota1_gain | at least 35 dB | 48.0 dB (slow_hot) | 43.1 dB (slow_cold) | met |
-| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 87.7 deg (fast_hot) | 88.9 deg, 87.9 deg (fast_hot) | met |
+| ota1_pm, ota1_cm_pm | at least 60 deg, 45 deg | 89.6 deg, 87.6 deg (fast_hot) | 88.9 deg, 87.9 deg (fast_hot) | met |
 | settle, with the bias block | at most 1.6 us | 1.23 us (slow_cold) | 1.36 us (slow_cold) | met |
 | settle, integrator1 alone (signoff/integrator1.toml) | at most 1.6 us | | 1.15 us (slow_hot) | met |
 | hold_slope, cds_residual (project rows) | at most 1 %, 0.2 | 0.40 %, 0.145 | 0.41 %, 0.159 | met |
-| dc_start (project row) | at most 0.03 FS | | 0.00042 FS (tt) | met |
-| ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 88.4 deg, 81.8 deg (fast_hot) | met |
+| dc_start (project row) | at most 0.03 FS | | 0.00041 FS (tt) | met |
+| ota2_pm, ota2_cm_pm | at least 60 deg, 45 deg | | 88.4 deg, 81.5 deg (fast_hot) | met |
 | startup, startup_mismatch, startup_dip | at most 5 % | | 0.00001 % | met |
-| latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.019 mV (tt); 9.14 mV over eight tt samples | met |
-| clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 5.62 ns before p2 (fast_hot), 1000 cycles at every corner; quantizer_pc_margin, added later, 5.74 ns (fast_hot) in the CI run of d1ed2d9 | met |
+| latch_offset, latch_offset_spread (project rows) | within 1 mV; at most 10 mV, one sigma | | -0.017 mV (tt); 5.50 mV over eight tt samples | met |
+| clock and quantizer rows (project rows) | | | all met, clock gap 12.86 ns (fast_hot), quantizer valid 6.25 ns before p2 and pc margin 6.45 ns (tt), 1000 cycles at every corner | met |
 | decimator, decimator_reset | 0 words, 0 samples | | 0 failures, 0 unknown outputs | met |
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | | 3701.6 ns, 0.126 ns | met |
 | flow_routing | 0 violations | | 0 | met |
@@ -67,11 +67,12 @@ step grid over the latch's clock, and the dc bench finds no wrong decision in th
 long runs, gates of the decision store, common mode of the loop's start-up, and reset of the StrongARM). Four of the
 five planted faults are caught in the same CI run: the start-up fault fails the startup row, the layout fault fails
 LVS, the logic fault (a comb register left out of the reset) fails decimator_reset, and the model fault
-int2_cs2_doubled (Cs2 of two units, as for the textbook loop's second coefficient of 2) fails the sndr row at 54.6 to
-56.3 dB. The model fault of the OTA's PMOS cascode bias diode, its width and length swapped, does not fail the sndr
-row, 77.87 dB at worst (slow_cold), since it moves the model's offset, which the SNDR leaves out; it is a listed miss
-in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 12,570 s of CPU in 30.8 minutes on eight
-cores ("AMD EPYC"), over the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The crossings
+int2_cs2_doubled (Cs2 of two units, as for the textbook loop's second coefficient of 2) fails the sndr row at 53.0 to
+55.7 dB. The model fault of the OTA's PMOS cascode bias diode, its width and length swapped, does not fail the sndr
+row, 77.21 dB at worst (slow_cold), since it moves the model's offset, which the SNDR leaves out; it is a listed miss
+in signoff/pending (doc/notes, the model's offset and SNDR). The CI run took 16,874 s of CPU in 40.6 minutes on eight
+cores ("AMD EPYC"), on a day when this machine ran slower (12,570 s for the decks of 76365fb on an earlier day), over
+the 12,000 s budget, which stays open as ci-cpu (doc/notes, CPU of a CI run). The crossings
 are recorded in doc/crossings.md. At 1.32 V and -20 C, where pc is high for the shortest time, the StrongARM decides
 within it (pc margin 2.96 ns at worst, slow transistors and worst-case passives), and the dc runs there make no wrong
 decision but one in start cycle 1 at typical transistors and +0.25 FS (start-up-decision in signoff/pending); the
@@ -148,9 +149,10 @@ and quantizer rows.
 
 The model (model/) runs the loop equations with the holding CDS written out phase by phase, or a plain integrator on
 the same OTA. At each corner it first simulates the blocks through the corner's netlist: the first integrator walked
-over its output range (model/decks/integrator1_walk.sp), which gives the first OTA's DC curve, the hold, the CDS
-residual and the settling, the second integrator walked the same way for the second OTA's curve and its summing node, the first integrator run
-back and forth about one level for its charge gain and injection (model/decks/integrator1_charge.sp), the quantizer
+over its output range (model/decks/integrator1_walk.sp), which gives the first OTA's DC curve, the CDS residual and
+the settling, the second integrator walked the same way for the second OTA's curve and its summing node, the first
+integrator run back and forth about one level for its charge gain and injection (model/decks/integrator1_charge.sp),
+the hold from that run and the walk together (the held output less its share of the last step), the quantizer
 driven alone near its decision for the adder's weights and the latch's offset (model/decks/quantizer_ties.sp, where the
 netlist holds the quantizer), and the ota1 deck's
 .noise runs of the held phases, whose input-referred sum is the model's noise, an estimate. SNDR comes from a

@@ -2,7 +2,8 @@
 
 Suwara is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for the readout
 channel of a microwatt sensor hub, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V. It samples at 256 kHz, and
-its behavioural model gives 78 dB or more SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone at every corner. Its
+its behavioural model gives 77.9 dB or more SNDR in a 1 kHz band at OSR 128 for a -6 dBFS tone at the four signoff
+corners, and 79.4 to 79.6 dB at the crossings of 1.32 V and -20 C (doc/crossings.md). Its
 first integrator is a holding correlated-double-sampling (CDS) integrator, whose OTA draws about 9 uA. The analog part
 draws 17.8 uW at 1.2 V and 27 C. A sinc3 decimator by 128 in SystemVerilog turns
 the bitstream into 23-bit words at 2 kHz.
@@ -70,29 +71,29 @@ tools/results_table.py from the values and run folders of the runs named below.
 
 | Row | Limit | Netlist | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.03 | extracted | 0.0004078 FS | tt only | tt only | tt only |
-| dc | at most 0.03 | extracted | 0.0004078 FS | 0.000377 FS | 0.0001267 FS | 4.885e-05 FS |
-| dc_mismatch | at most 0.03 | extracted | 0.0003508 FS | samples at tt | samples at tt | samples at tt |
+| function_tt | at most 0.03 | extracted | 0.0004253 FS | tt only | tt only | tt only |
+| dc | at most 0.03 | extracted | 0.0004253 FS | 0.0004088 FS | 0.0001428 FS | 6.562e-05 FS |
+| dc_mismatch | at most 0.03 | extracted | 0.0002372 FS | samples at tt | samples at tt | samples at tt |
 | power | at most 25 | extracted | 17.75 uW | tt only | tt only | tt only |
-| ota1_gain | at least 35 | extracted | 47.8 dB | 43.1 dB | 44.54 dB | 47.54 dB |
+| ota1_gain | at least 35 | extracted | 47.81 dB | 43.1 dB | 44.54 dB | 47.55 dB |
 | ota1_gain | at least 35 | schematic | 49.87 dB | 51.04 dB | 47.96 dB | 49.09 dB |
 | ota1_pm | at least 60 | extracted | 89.29 deg | 90.1 deg | 90.38 deg | 88.86 deg |
-| ota1_pm | at least 60 | schematic | 90.08 deg | 90.64 deg | 91.13 deg | 89.64 deg |
-| ota1_cm_pm | at least 45 | extracted | 88.21 deg | 88.19 deg | 88.61 deg | 87.92 deg |
-| ota1_cm_pm | at least 45 | schematic | 88.8 deg | 90.88 deg | 90.45 deg | 87.7 deg |
-| ota2_pm | at least 60 | schematic, no drawn block | 88.77 deg | 89.82 deg | 90.71 deg | 88.41 deg |
-| ota2_cm_pm | at least 45 | schematic, no drawn block | 83.25 deg | 85.83 deg | 84.52 deg | 81.8 deg |
+| ota1_pm | at least 60 | schematic | 90.08 deg | 90.64 deg | 91.2 deg | 89.64 deg |
+| ota1_cm_pm | at least 45 | extracted | 88.27 deg | 88.26 deg | 88.8 deg | 87.87 deg |
+| ota1_cm_pm | at least 45 | schematic | 88.85 deg | 91.47 deg | 90.74 deg | 87.62 deg |
+| ota2_pm | at least 60 | schematic, no drawn block | 88.81 deg | 90.19 deg | 90.71 deg | 88.37 deg |
+| ota2_cm_pm | at least 45 | schematic, no drawn block | 83.15 deg | 86.65 deg | 84.89 deg | 81.51 deg |
 | settle | at most 1.6 | extracted | 0.9479 us | 1.364 us | 1.153 us | 0.7072 us |
 | settle | at most 1.6 | schematic | 0.8308 us | 1.234 us | 1.026 us | 0.5947 us |
 | startup | at most 5 | schematic, no drawn block | 0 % | 0 % | 0 % | 0 % |
 | startup_mismatch | at most 5 | schematic, no drawn block | 1.058e-05 % | samples at tt | samples at tt | samples at tt |
-| sndr | at least 74 | extracted | 79.27 dB | 79.74 dB | 78.59 dB | 78.27 dB |
-| sndr | at least 74 | schematic | 79 dB | 79.12 dB | 78.44 dB | 78.03 dB |
-| sndr_goal | at least 77 (stretch) | extracted | 79.27 dB | 79.74 dB | 78.59 dB | 78.27 dB |
-| sndr_goal | at least 77 (stretch) | schematic | 79 dB | 79.12 dB | 78.44 dB | 78.03 dB |
-| cds_benefit | at least 10 (stretch) | extracted | -0.7848 dB | -1.309 dB | -1.225 dB | -1.071 dB |
-| cds_benefit | at least 10 (stretch) | schematic | -1.29 dB | -0.9919 dB | -1.064 dB | -0.747 dB |
-| agreement | at most 10 | extracted | 1.863 % | 3.255 % | 5.023 % | 8.944 % |
+| sndr | at least 74 | extracted | 78.25 dB | 79.56 dB | 78.45 dB | 77.9 dB |
+| sndr | at least 74 | schematic | 78.8 dB | 78.76 dB | 78.67 dB | 77.89 dB |
+| sndr_goal | at least 77 (stretch) | extracted | 78.25 dB | 79.56 dB | 78.45 dB | 77.9 dB |
+| sndr_goal | at least 77 (stretch) | schematic | 78.8 dB | 78.76 dB | 78.67 dB | 77.89 dB |
+| cds_benefit | at least 10 (stretch) | extracted | -1.575 dB | -1.378 dB | -1.123 dB | -0.888 dB |
+| cds_benefit | at least 10 (stretch) | schematic | -1.079 dB | -2.03 dB | -1.237 dB | -1.496 dB |
+| agreement | at most 10 | extracted | 0.8841 % | 1.917 % | 7.816 % | 2.67 % |
 | decimator | at most 0 | schematic, no drawn block | 0 words | tt only | tt only | tt only |
 | decimator_reset | at most 0 | schematic, no drawn block | 0 samples | tt only | tt only | tt only |
 | flow_setup | at least 0 | schematic, no drawn block | 3702 ns | tt only | tt only | tt only |
@@ -103,7 +104,7 @@ tools/results_table.py from the values and run folders of the runs named below.
 | hold_slope | at most 1 | schematic | 0.3174 % | 0.2793 % | 0.3957 % | 0.3447 % |
 | cds_residual | at most 0.2 | extracted | 0.1506 | 0.1589 | 0.1378 | 0.1584 |
 | cds_residual | at most 0.2 | schematic | 0.1026 | 0.1035 | 0.09904 | 0.1446 |
-| dc_start | at most 0.03 | extracted | 0.0004193 FS | tt only | tt only | tt only |
+| dc_start | at most 0.03 | extracted | 0.0004133 FS | tt only | tt only | tt only |
 | decisions | at most 0 | extracted | 0 cycles | 0 cycles | 0 cycles | 0 cycles |
 | decisions_mismatch | at most 0 | extracted | 0 cycles | samples at tt | samples at tt | samples at tt |
 | decisions_start | at most 0 | extracted | 0 cycles | tt only | tt only | tt only |
@@ -114,9 +115,10 @@ tools/results_table.py from the values and run folders of the runs named below.
 | clock_current | at most 1 | schematic, no drawn block | 0.6411 uA | tt only | tt only | tt only |
 | clock_cycles | at least 1000 | schematic, no drawn block | 1000 cycles | 1000 cycles | 1000 cycles | 1000 cycles |
 | quantizer_decisions | at most 0 | schematic, no drawn block | 0 cases | 0 cases | 0 cases | 0 cases |
-| quantizer_timing | at least 0 | schematic, no drawn block | 6.267 ns | 7.256 ns | 11.2 ns | 5.616 ns |
-| quantizer_current | at most 0.5 | schematic, no drawn block | 0.06209 uA | tt only | tt only | tt only |
-| latch_offset | at least -1 and at most 1 | schematic, no drawn block | -0.01853 mV | -0.01035 mV | -0.003446 mV | -0.01365 mV |
+| quantizer_timing | at least 0 | schematic, no drawn block | 6.25 ns | 6.428 ns | 10.36 ns | 6.755 ns |
+| quantizer_pc_margin | at least 0 | schematic, no drawn block | 6.454 ns | 6.794 ns | 10.7 ns | 6.881 ns |
+| quantizer_current | at most 0.5 | schematic, no drawn block | 0.06735 uA | tt only | tt only | tt only |
+| latch_offset | at least -1 and at most 1 | schematic, no drawn block | -0.01682 mV | -0.002248 mV | -0.005959 mV | 0.00709 mV |
 | latch_offset_spread | at most 10 | schematic, no drawn block | no figure | samples at tt | samples at tt | samples at tt |
 | startup_dip | at most 5 | schematic, no drawn block | 0 % | 0 % | 0 % | 0 % |
 
@@ -126,18 +128,14 @@ The first integrator alone, with bench currents in place of the bias block (sign
 |---|---|---|---|---|---|---|
 | settle | at most 1.6 | integrator1 alone, extracted | 0.9103 us | 1.045 us | 1.15 us | 0.8388 us |
 
-latch_offset_spread is 9.14 mV, one sigma over the eight mismatch samples at tt, in the same run (signoff's
+latch_offset_spread is 5.50 mV, one sigma over the eight mismatch samples at tt, in the same run (signoff's
 values file holds no line for a sigma row, so the table gives none). integrator1 has zero DRC errors and matches
 its schematic in LVS (85 devices and 24 ports), with 1720 fF of extracted wiring on 74,205 um^2, in the same run.
 
-quantizer_pc_margin, pc's high time less the latch's latest decision, is a row added since that run. It reads
-6.47 ns (tt), 7.62 ns (slow_cold), 11.54 ns (slow_hot) and 5.74 ns (fast_hot) in `bash .ci/run` on a clean clone
-of commit d1ed2d9, 2026-12-26, on the same circuits.
-
 The extracted lines and the lines of blocks with no drawn layout come from `bash .ci/run` on a clean clone of commit
-76365fb, 2026-12-25, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml (every row met, one planted
+ada4523, 2026-12-26, whose `signoff run` ended SIGNOFF OPEN for signoff/suwara.toml (every row met, one planted
 fault a listed miss) and SIGNOFF PASS for signoff/integrator1.toml. The schematic lines come from `signoff sim` of a
-copy of signoff/suwara.toml without the layout key of integrator1, on the same source, 2026-12-25: the settle, ota1
+copy of signoff/suwara.toml without the layout key of integrator1, on the same source, 2026-12-26: the settle, ota1
 and model benches at the four corners. The long runs (dc, dc_mismatch, function_tt, power, dc_start, agreement and
 the decisions rows) were not run on the schematic. A line marked extracted holds the first integrator from its drawn
 layout, extracted with its wiring capacitance, while every other block is its schematic with junction areas and
@@ -154,7 +152,7 @@ the first 32 cycles of the bitstream after power-up (the decimator's first three
 
 ![Model output spectrum at the worst corner](plots/model_spectrum.png)
 
-*From the model, with its parameters from the block simulations of the CI run of commit 76365fb; its noise is an
+*From the model, with its parameters from the block simulations of the CI run of commit ada4523; its noise is an
 estimate from .noise. Drawn by tools/datasheet_plots.py (`make datasheet`).*
 
 The spectrum is the model's, for a -6 dBFS tone at 333 Hz, at the corner with the lowest SNDR. Its in-band floor is set
@@ -175,7 +173,7 @@ remove. The stretch row cds_benefit is therefore printed below zero.
 
 ![First OTA gain against output at the four corners](plots/ota1_curve.png)
 
-*From the model bench's walk of the extracted first integrator, CI run of commit 76365fb.*
+*From the model bench's walk of the extracted first integrator, CI run of commit ada4523.*
 
 The first OTA's incremental gain comes from its DC curve in its own feedback network, which the model bench reads from
 the first integrator walked over its output range, so it reads higher than the ota1 row, which is the small-signal gain
@@ -184,7 +182,7 @@ tone.
 
 ![Settling of the extracted first integrator](plots/settling.png)
 
-*From the settle bench on the extracted first integrator, CI run of commit 76365fb.*
+*From the settle bench on the extracted first integrator, CI run of commit ada4523.*
 
 The step is 1.9 FS of u - v, larger than the loop takes, on the extracted first integrator with the bias block.
 
@@ -203,10 +201,10 @@ groups and n+ on vdd around the PMOS groups.
 
 | Item | State |
 |---|---|
-| run time of the long runs | 367 to 410 s of CPU each, over the 4 minutes that the architecture asks for |
-| CPU of a CI run | 12,570 s in the CI run of 76365fb, over the 12,000 s that a two-core machine allows |
+| run time of the long runs | 516 to 569 s of CPU each in the CI run of ada4523, on a day when this machine ran slower (367 to 410 s for the same points in that of 76365fb), over the 4 minutes that the architecture asks for |
+| CPU of a CI run | 16,874 s in the CI run of ada4523 on a slow day of this machine (12,570 s in that of 76365fb), over the 12,000 s that a two-core machine allows |
 | settling at 0.7 times the bias current | 1.38 us at slow_cold and 1.48 us at slow_hot, over the 1.3 us budget; the row's 1.6 us is met |
-| stretch row cds_benefit | -0.8 to -1.3 dB against 10 dB |
+| stretch row cds_benefit | -0.9 to -1.6 dB against 10 dB |
 | long runs against a finer simulation | every run of the tighter check goes through, but the finer runs part from the deck's in the start cycles; see signoff/pending |
 | decision of a start cycle | a reltol 1e-4 run at slow_hot lost the decision of start cycle 1 at a latch input common mode of 0.25 V, and the dc run at typical transistors, 1.32 V, -20 C and +0.25 FS lost start cycle 1 at 0.39 V, so discard the start cycles as above; see signoff/pending (start-up-decision) |
-| planted model fault of the OTA's cascode bias | does not fail the sndr row (77.87 dB at worst); a second model fault, Cs2 of two units, does (54.6 to 56.3 dB) |
+| planted model fault of the OTA's cascode bias | does not fail the sndr row (77.21 dB at worst); a second model fault, Cs2 of two units, does (53.0 to 55.7 dB) |

@@ -296,6 +296,7 @@ take about 115 minutes, near CI's 120. ci-cpu stays open with it, after the thre
 | 1ec31a6 (76365fb with the notes and figures of its run, and main's comment-only commits merged) | the same | 13,406 s | 55.0 min | no: the tighter check's last runs shared its first 40 minutes |
 | dbedb0e (main after the landing, notes and texts only since 1ec31a6) | the same | 13,031 s | 31.4 min | yes |
 | d1ed2d9 (the quantizer's pc margin as a project row and the crossings at 1.32 V and -20 C, no circuit changed), 2026-12-26 | the same | 16,894 s | 40.4 min | yes |
+| ada4523 (the latch mend: the adder's input switches, the StrongARM's devices, the model's hold), 2026-12-26 | the same | 16,874 s | 40.6 min | yes |
 
 In the run of 76365fb the 16 dc runs took 367 to 410 s of analysis each and the two dc_start runs 387 and
 393 s, with 77,264 to 83,641 points and 306,490 to 323,560 Newton iterations. 12,570 s is still over the
@@ -304,3 +305,7 @@ In the run of 76365fb the 16 dc runs took 367 to 410 s of analysis each and the 
 The run of d1ed2d9 ran the same decks as that of 76365fb, with the same time points run for run (77,264 to
 83,641 in the 16 dc runs), at 539 to 640 s of analysis each: this machine ran about 1.5 times slower that day,
 so its 16,894 s says nothing new of the decks.
+
+The run of ada4523 changes the quantizer, so its 16 dc runs take other time points (77,364 to 84,162) and
+305,000 to 326,000 Newton iterations, about as many as before; they took 516 to 569 s of analysis each and the
+dc_start runs 511 and 522 s, on the same slow day as the run of d1ed2d9.

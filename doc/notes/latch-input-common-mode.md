@@ -80,6 +80,9 @@ at 1 x 0.26 um (circuits/quantizer.sp). Figures from `signoff sim` on the workin
 | dc bench at tt_high_cold | no wrong decision at -0.25 FS; at +0.25 FS one, in start cycle 1 (below) |
 | model bench at ss_high_cold, ss_high_cold_wcs, tt_high_cold | sndr 79.4, 79.6 and 79.5 dB (at ss_high_cold_wcs once the OTA benches' operating point was mended: doc/notes, the OTA benches' operating point) |
 
+The CI run of commit ada4523 (`bash .ci/run` on a clean clone, 2026-12-26) gave the same figures at the locked
+corners, run for run, with every spec row met.
+
 ## What stays
 At tt_high_cold +0.25 FS the store missed the decision of start cycle 1. There the sums' common mode was 0.39 V as pc
 rose, still climbing from power-up with the integrators' outputs, and the latch's kickback took it to 0.24 V; with
