@@ -100,9 +100,10 @@ first integrator's RMS output over the dc runs' window is 84 to 91 mV at ss_high
 corners. The model takes the quantizer from its ties deck, with no decision time, and the dc runs show no dead band
 in its place, so its SNDR here is the loop's as far as the model goes.
 
-The ota1 bench, and with it the model bench's noise deck, found no operating point of a held phase at ss_high_cold
-and ss_high_cold_wcs with ngspice's default Newton iterations and stepping; the benches now allow more of both
-(doc/notes, the OTA benches' operating point), which changes no tolerance and no figure where one was found before.
+With ngspice's default Newton iterations and stepping the ota1 bench, and with it the model bench's noise deck,
+found no operating point of a held phase at ss_high_cold_wcs, nor at ss_high_cold while the bench held the adder's
+earlier input switches; the OTA benches now allow more of both (doc/notes, the OTA benches' operating point), which
+changes no tolerance, and the figures of the locked corners and of ss_high_cold stayed as they were.
 Every row of the table has a figure at the three crossings, and each is met but the decisions of start cycle 1 at
 tt_high_cold +0.25 FS.
 

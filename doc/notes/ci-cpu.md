@@ -297,6 +297,7 @@ take about 115 minutes, near CI's 120. ci-cpu stays open with it, after the thre
 | dbedb0e (main after the landing, notes and texts only since 1ec31a6) | the same | 13,031 s | 31.4 min | yes |
 | d1ed2d9 (the quantizer's pc margin as a project row and the crossings at 1.32 V and -20 C, no circuit changed), 2026-12-26 | the same | 16,894 s | 40.4 min | yes |
 | ada4523 (the latch mend: the adder's input switches, the StrongARM's devices, the model's hold), 2026-12-26 | the same | 16,874 s | 40.6 min | yes |
+| 77d31a7 (ada4523 with the figures of its run) | the same, every figure as in the run of ada4523 | 17,643 s | 42.2 min | yes |
 
 In the run of 76365fb the 16 dc runs took 367 to 410 s of analysis each and the two dc_start runs 387 and
 393 s, with 77,264 to 83,641 points and 306,490 to 323,560 Newton iterations. 12,570 s is still over the
