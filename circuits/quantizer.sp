@@ -56,6 +56,10 @@ XMsx2nn x2n p1 bx2n vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMsx2np x2n p1b bx2n vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * reset switches to vcm, closed in p2
+* The bottom plates' resets keep 0.15 um a unit at L = 1 um: they open as p2 ends, and in p1 the input
+* switches drive those plates to the inputs, so their turn-off charge does not reach the sums. The top
+* plates' resets open as p2 ends too; their charge stays on the floating sums and is part of the common
+* mode that the dc runs read (0.55 to 0.57 V).
 XMrupn vcm p2 bup vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMrupp vcm p2b bup vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XMrx1pn vcm p2 bx1p vss sg13_lv_nmos w=1.2u l=1u ng=1

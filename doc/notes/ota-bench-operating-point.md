@@ -43,12 +43,14 @@ first state matters little there, but it is not a converged operating point.
 ## At 1.32 V and -20 C with slow transistors
 
 The ota1 bench found no operating point of a held phase at ss_high_cold and ss_high_cold_wcs (crossings, 1.32 V,
--20 C; the held p2 at ss_high_cold_wcs): dynamic and true gmin stepping and source stepping failed, and the transient fallback stopped with
-'timestep too small', so neither the bench nor the model bench, whose noise is that deck's .noise, gave a figure
-there. With the adder's input switches of the present quantizer as the bench's load, ss_high_cold found its
-operating point and ss_high_cold_wcs did not. Cause: the held networks' nodes
-joined only through off switches leave Newton's method at the edge of what ngspice's default 100 iterations and
-its stepping reach there; it was not traced further. Fix: the benches' .options raise itl1 to 1000 and gminsteps
-and srcsteps to 50 (benches/ota_loop.inc), which changes no tolerance. ss_high_cold_wcs then gives 42.0 dB, 89.4 deg
-and 88.6 deg, and the figures of ss_high_cold stay as they were to the last digit (40.364 dB, 89.33 and 88.43 deg),
-in `signoff sim crossings/crossings.toml ota1` on the working copy of the commit that mends the latch, 2026-12-26.
+-20 C; at ss_high_cold_wcs the held p2): dynamic and true gmin stepping and source stepping failed, and the
+transient fallback stopped with 'timestep too small', so neither the bench nor the model bench, whose noise is that
+deck's .noise, gave a figure there. With the adder's input switches of the present quantizer as the bench's load,
+ss_high_cold found its operating point and ss_high_cold_wcs did not. Cause, not traced further: the held networks,
+whose nodes are joined only through off switches, leave Newton's method at the edge of what ngspice's default 100
+iterations and its stepping reach there. Fix: the benches' .options raise itl1 to 1000 and gminsteps and srcsteps
+to 50 (benches/ota_loop.inc), which changes no tolerance. ss_high_cold_wcs then gives 42.0 dB, 89.4 deg and 88.6 deg,
+and the figures of ss_high_cold stay as they were to the last digit (40.364 dB, 89.33 and 88.43 deg), in `signoff sim
+crossings/crossings.toml ota1` on the working copy of the commit that mends the latch, 2026-12-26; the CI runs of
+that commit and the next gave the locked corners' ota1 and ota2 figures of the runs before the change to five
+significant digits (ota1_gain at slow_cold 43.1016 dB in CI's values, 43.1015 dB in the earlier run's log).
